@@ -1,0 +1,42 @@
+# rampart-lna build
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON ?= python3
+CELLS := lna_core lna_ladder lna_follower lna_bias
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists check test signoff clean
+
+# run the main benches at typical and show signoff's table
+all: netlists
+	signoff sim signoff/rampart.toml tran --corner tt
+	signoff sim signoff/rampart.toml ac --corner tt
+	@cat build/signoff/rampart.sim.tran/spec/table.md build/signoff/rampart.sim.ac/spec/table.md
+
+netlists: $(NETLISTS)
+
+# netlist each leaf schematic as a subcircuit
+build/%.spice: xschem/%.sch | build/.xschem
+	HOME=$(CURDIR)/build $(XSCHEM) -o build $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+build/.xschem:
+	mkdir -p $@
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@echo "open items (signoff/pending)"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+lna_core block bench
+
+* supply and bias voltages of lna_bias at tt
+vdd vdd 0 {vdd}
+vb1 vb1 0 0.624
+vb2 vb2 0 0.908
+vb4 vb4 0 0.961
+vb5 vb5 0 0.552
+vbt vbt 0 0.381
+vcm vcm 0 0.642
+
+* 50 ohm sources through bench DC blocks, driven differentially
+vsp srcp 0 dc 0 ac 0.5
+vsn srcn 0 dc 0 ac -0.5
+rsp srcp ap 50
+rsn srcn an 50
+cbp ap inp 1u
+cbn an inn 1u
+
+xdut vdd 0 inp inn sp sn vb1 vb2 vb4 vb5 vbt vcm lna_core
+
+* next stage load, ladder input and wiring
+xclp sp lp cap_cmim w=73u l=73u
+xrlp lp 0 0 rppd w=1u l=3.6u
+cwp sp 0 100f
+xcln sn ln cap_cmim w=73u l=73u
+xrln ln 0 0 rppd w=1u l=3.6u
+cwn sn 0 100f
+
+.control
+set num_threads=1
+save all @n.xdut.xm2p.nsg13_lv_nmos[ids] @n.xdut.xm4p.nsg13_lv_nmos[vgs]
+op
+let idd = -i(vdd) * 1000
+let vgs4 = @n.xdut.xm4p.nsg13_lv_nmos[vgs]
+let vs4 = v(xdut.s4p)
+let id2 = @n.xdut.xm2p.nsg13_lv_nmos[ids] * 1000
+echo "core_idd_ma = $&idd"
+echo "core_vgs4_v = $&vgs4"
+echo "core_vs4_v = $&vs4"
+echo "core_id2_ma = $&id2"
+
+ac dec 40 10meg 5g
+let gain = db(v(sp, sn) / v(inp, inn))
+let zp = v(inp) / ((v(srcp) - v(ap)) / 50)
+let zn = v(inn) / ((v(srcn) - v(an)) / 50)
+let s11p = db((zp - 50) / (zp + 50))
+let s11n = db((zn - 50) / (zn + 50))
+let cinp = imag(1 / zp) / (2 * pi * frequency) * 1e15
+meas ac core_gain_1g_db find gain at=1g
+meas ac core_gain_min_db min gain from=75meg to=2.5g
+meas ac s11p_max max s11p from=75meg to=2.5g
+meas ac s11n_max max s11n from=75meg to=2.5g
+meas ac core_cin_ff find cinp at=2.5g
+
+* check the measures that the worst case uses
+if s11p_max > -1000 and s11n_max > -1000
+  let s11w = max(s11p_max, s11n_max)
+  echo "core_s11_worst_db = $&s11w"
+else
+  echo "s11 measure failed"
+  quit 1
+end
+.endc
+.end

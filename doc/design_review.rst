@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan of rampart-lna was reviewed before any circuit was drawn, by reading
+it against the specification and the locked limits and working concrete cases
+by hand. A second reading of the plan added DR12. Every finding below was fixed
+in the plan, and each names the bench or run that covers it. The last column
+says whether that run has been made on the present circuit, and where its
+figure can be found.
+
+Severity is *high* where the case breaks a binding limit, *medium* where it
+voids a measurement or eats most of a margin, and *low* where it costs a
+fraction of a margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run made
+   * - DR1
+     - At ss_cold, sel0 and -24 dBm at 1 GHz the stage's peak signal current
+       (gm1 + gm3 times 14.1 mV, about 1.1 mA) exceeded the 0.64 mA left in
+       the cascode M2 with vcm at 0.66 V and RD 10 % high, so M2 cut off on
+       the peaks and the stage compressed by almost 1 dB.
+     - high
+     - M2 carries at least 1.3 times the peak signal current at every corner.
+       RD is near 270 ohm, so M2 carries about 2.2 mA of M1's 5 mA at tt.
+     - p1db at ss_cold; the operating-point figures of the core bench
+     - STATUS-DR1
+   * - DR2
+     - A short-channel M4 needed about 0.74 V of VGS at ss_cold, which put
+       s4 near 0.24 V and pushed the sink M5 into triode at the bottom of the
+       swing.
+     - high
+     - M4 has L of 0.5 um or more, VGS4 stays under 0.55 V at ss_cold and s4
+       sits at 0.4 V or more.
+     - p1db at ss_cold; core_vgs4_v and core_vs4_v of the core bench
+     - STATUS-DR2
+   * - DR3
+     - vcm is made from iref through rppd and moves with the resistor corner.
+       At 0.54 V (bcs passives) the room below the output swing fell short,
+       and at 0.66 V (wcs) the margin that DR1 needs was gone.
+     - medium
+     - Every headroom budget is held from vcm of 0.54 V to 0.66 V. The block
+       benches are also run at the crossings (ss with bcs passives, ff with
+       wcs passives) before the corners are closed.
+     - crossing runs of the block benches; p1db at ss_cold
+     - STATUS-DR3
+   * - DR4
+     - With the inputs open at ff_cold, high-pass corners of C1, C3 and C4
+       only a decade apart left 45 to 51 degrees below the band.
+     - medium
+     - C4's corner is placed about 30 times below those of C1 and C3.
+     - loops, pm_feedback_deg at every corner
+     - STATUS-DR4
+   * - DR5
+     - RC carries no DC, so for common mode the output was loaded by RD or
+       the ladder alone. The feedback loop's common-mode gain then reached
+       1.1 to 1.5 with 50 ohm sources and kept only 32 to 40 degrees with the
+       inputs open.
+     - high
+     - Ccm (cap_cmim) from the midpoint cm to vss makes RC load the common
+       mode at RF. The loop bench breaks both C4 paths in phase as well as in
+       antiphase and reports the worse.
+     - loops, pm_feedback_deg in common mode
+     - STATUS-DR5
+   * - DR6
+     - The first gain chain left out the cascode split, the C1 and C3
+       dividers against Miller-multiplied gates and the follower's loading,
+       and gave 12 to 16 dB at ss_hot and 2.5 GHz against the 16 dB limit.
+     - high
+     - Every loss is in the chain. C1, C3 and CF are 10 times the gate
+       capacitance they drive, the stage output node carries 100 fF or less,
+       and the output follower is an isolated NMOS.
+     - ac, gain_max_db at ss_hot
+     - STATUS-DR6
+   * - DR7
+     - The ladder taps' poles gave 0.8 to 1.8 dB of step error at 2.5 GHz on
+       the ss corners.
+     - high
+     - Each ladder resistor has a capacitor across it in the same ratio, and
+       the ladder output node carries 100 fF or less.
+     - steps at every corner; steps_mismatch over 30 samples
+     - STATUS-DR7
+   * - DR8
+     - With the inputs open, the differential loop crossed near 5 GHz with the
+       output pole at 4.5 GHz and kept 27 to 34 degrees.
+     - high
+     - The output, cascode-node and s4 poles together cost at most 45 degrees
+       at the crossing. A phase-lead capacitor across R2 is allowed.
+     - loops, pm_feedback_deg differential
+     - STATUS-DR8
+   * - DR9
+     - A common-mode loop with 35 dB of gain crossed between the pole and
+       zero of the ladder coupling capacitor CL and kept 46 to 49 degrees.
+     - medium
+     - The common-mode loop gain is kept near 20 dB with its dominant pole at
+       the OTA output, so it crosses below 3 MHz.
+     - loops, pm_cm_deg
+     - STATUS-DR9
+   * - DR10
+     - With 50 ohm sources the feedback loop never reaches unity gain, so a
+       phase-margin measure failed and voided the run. A gain taken against
+       the source voltage read 6 dB low, and a noise figure counting one
+       source resistor, or both at 105 C, read 3 dB high or 0.8 dB low.
+     - medium
+     - Gains are taken at the pins. The noise figure counts both 50 ohm
+       resistors at 290 K. A loop that never reaches unity gain reports 180
+       degrees with zero crossings.
+     - unit tests of the measurements in tests/
+     - STATUS-DR10
+   * - DR11
+     - The widths that 75 mS of transconductance needs put about 1 pF on each
+       pin, which gave S11 of -8.8 dB at 2.5 GHz.
+     - medium
+     - The pin capacitance stays under 0.7 pF. M3 runs at minimum L and a
+       higher overdrive than M1, and most of the transconductance comes from
+       M1.
+     - ac, s11_worst_db at every corner; core_cin_ff of the core bench
+     - STATUS-DR11
+   * - DR12
+     - The gain, S11 and noise rows bind with the extracted core, but the
+       whole-amplifier benches simulate the netlists built from the
+       schematics. Layout that adds 100 fF at sp would cost about 1.2 dB more
+       at ss_hot and 2.5 GHz, and gain_max would still pass on the
+       schematic.
+     - high
+     - Once lna_core is drawn, its entry in signoff/rampart.toml takes the
+       layout with extracted capacitance, so every whole-amplifier bench
+       simulates the extracted core at every corner, and a missing extraction
+       fails the run. Until then the layout is an open item in
+       signoff/pending.
+     - every whole-amplifier bench, after the layout lands
+     - not run: lna_core is not drawn yet (open item lna_core_layout)

@@ -1,0 +1,1 @@
+"""rampart-lna measurements and models."""

@@ -1,0 +1,27 @@
+* rampart_lna top level
+
+.subckt rampart_lna vdd vss inp inn outp outn iref sel0 sel1 sel2 sel3 sel4
+
+* bias
+xbias vdd vss iref vb1 vb2 vb4 vb5 vbt vcm vbf vbs lna_bias
+
+* input stage, both sides
+xcore vdd vss inp inn sp sn vb1 vb2 vb4 vb5 vbt vcm lna_core
+
+* attenuators
+xladderp vss sp tapp sel0 sel1 sel2 sel3 sel4 lna_ladder
+xladdern vss sn tapn sel0 sel1 sel2 sel3 sel4 lna_ladder
+
+* output followers
+xfollowerp vdd vss tapp outp vbf vbs lna_follower
+xfollowern vdd vss tapn outn vbf vbs lna_follower
+
+* estimated wire loads between the blocks
+xwsp sp vss cparasitic c=15f
+xwsn sn vss cparasitic c=15f
+xwtapp tapp vss cparasitic c=10f
+xwtapn tapn vss cparasitic c=10f
+xwoutp outp vss cparasitic c=10f
+xwoutn outn vss cparasitic c=10f
+
+.ends rampart_lna

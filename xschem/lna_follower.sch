@@ -1,0 +1,53 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 40 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 40 -370 0 0 {name=p2 lab=vss}
+C {ipin.sym} 40 -340 0 0 {name=p3 lab=in}
+C {opin.sym} 40 -310 0 0 {name=p4 lab=out}
+C {ipin.sym} 40 -280 0 0 {name=p5 lab=vbf}
+C {ipin.sym} 40 -250 0 0 {name=p6 lab=vbs}
+T {input coupling} 200 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 240 -300 0 0 {name=CF model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -330 0 1 {name=l1 lab=g}
+C {lab_pin.sym} 240 -270 0 1 {name=l2 lab=in}
+T {about 18 times the
+bootstrapped gate load,
+top plate on the gate} 270 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 240 -100 0 0 {name=R6 w=0.5e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 -130 0 1 {name=l3 lab=g}
+C {lab_pin.sym} 240 -70 0 1 {name=l4 lab=vbf}
+T {60 k, corner near
+2 MHz with CF} 270 -120 0 0 0.2 0.2 {}
+T {isolated follower} 600 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -300 0 0 {name=M6 l=0.13u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -330 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 620 -300 0 0 {name=l6 lab=g}
+C {lab_pin.sym} 660 -270 0 1 {name=l7 lab=out}
+C {lab_pin.sym} 660 -300 0 1 {name=l8 lab=out}
+T {body on source, VGS near
+0.55 V at 1.3 mA} 700 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 640 -60 0 0 {name=D1 model=isolbox l=12u w=14u spiceprefix=X}
+C {lab_pin.sym} 640 -120 0 0 {name=l9 lab=out}
+C {lab_pin.sym} 640 -60 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 640 0 0 0 {name=l11 lab=vss}
+T {encloses M6, 12 fingers
+of 10 um} 700 -80 0 0 0.2 0.2 {}
+T {current sink} 1000 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -300 0 0 {name=M7 l=0.5u w=54u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -330 0 1 {name=l12 lab=out}
+C {lab_pin.sym} 1020 -300 0 0 {name=l13 lab=vbs}
+C {lab_pin.sym} 1060 -270 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 1060 -300 0 1 {name=l15 lab=vss}
+T {27 fingers of the 50 uA
+bias device, 1.3 mA} 1100 -320 0 0 0.2 0.2 {}
+T {wire loads} 1000 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 -60 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1040 -90 0 1 {name=l16 lab=g}
+C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1240 -60 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1240 -90 0 1 {name=l18 lab=out}
+C {lab_pin.sym} 1240 -30 0 1 {name=l19 lab=vss}
