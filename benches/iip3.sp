@@ -1,6 +1,6 @@
 * rampart-lna two-tone intercept near 1 GHz
 .include $ROOT/spice/rampart_lna.spice
-.param tone_dbm = -40
+.param tone_dbm = -30
 .param vtone = {sqrt(200e-3 * pow(10, tone_dbm / 10))}
 
 * supply, reference and maximum gain

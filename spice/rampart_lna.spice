@@ -2,13 +2,13 @@
 
 .subckt rampart_lna vdd vss inp inn outp outn iref sel0 sel1 sel2 sel3 sel4
 
-* bias
+* bias from iref
 xbias vdd vss iref vb1 vb2 vb4 vb5 vbt vcm vbf vbs lna_bias
 
-* input stage, both sides
+* input stage, both sides and the common-mode loop
 xcore vdd vss inp inn sp sn vb1 vb2 vb4 vb5 vbt vcm lna_core
 
-* attenuators
+* gain ladders, one per side
 xladderp vss sp tapp sel0 sel1 sel2 sel3 sel4 lna_ladder
 xladdern vss sn tapn sel0 sel1 sel2 sel3 sel4 lna_ladder
 
@@ -16,7 +16,9 @@ xladdern vss sn tapn sel0 sel1 sel2 sel3 sel4 lna_ladder
 xfollowerp vdd vss tapp outp vbf vbs lna_follower
 xfollowern vdd vss tapn outn vbf vbs lna_follower
 
-* estimated wire loads between the blocks
+* routes between the blocks
+* The stage output runs about 150 um from the core to CL, so it gets more
+* than the short tap and output stubs. The cells carry their own wiring.
 xwsp sp vss cparasitic c=15f
 xwsn sn vss cparasitic c=15f
 xwtapp tapp vss cparasitic c=10f
