@@ -69,3 +69,25 @@ def test_missing_and_garbled_tables_fail(tmp_path, capsys, monkeypatch):
     with pytest.raises(MeasurementError, match="no column zp"):
         post.ac(tmp_path)
     assert post.main(["post", "nothing"]) == 2
+
+
+def write_ac(folder, gain, zp, zn):
+    """Flat AC tables for the five settings, 6 dB apart."""
+    freq = np.geomspace(50e6, 4e9, 41)
+    for setting in range(5):
+        columns = [freq]
+        for value in (gain * 10 ** (-6 * setting / 20), zp[setting], zn[setting]):
+            columns += [np.full(freq.size, value.real), np.full(freq.size, value.imag)]
+        write_table(folder / f"ac_sel{setting}", ["frequency", "gain", "gain", "zp", "zp", "zn", "zn"], columns)
+
+
+def test_ac_takes_the_worse_side_and_setting_in_both_orders(tmp_path):
+    matched = [55 + 0j] * 5
+    mismatched = [55 + 0j] * 3 + [150 + 0j] + [55 + 0j]
+    for zp, zn in ((matched, mismatched), (mismatched, matched)):
+        print(f"checking the mismatched pin {'n' if zn is mismatched else 'p'}")
+        write_ac(tmp_path, 10 + 0j, zp, zn)
+        figures = post.ac(tmp_path)
+        assert figures["s11_worst_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-6)
+        assert figures["gain_max_db"] == pytest.approx(20.0, abs=1e-6)
+        assert figures["gain_1g_sel3_db"] == pytest.approx(2.0, abs=1e-6)
