@@ -9,11 +9,16 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists check test signoff clean
 
-# run the main benches at typical and show signoff's table
+# run the main benches at typical and show signoff's tables
+# A missed row makes signoff sim exit 1, so both benches run before the status is returned.
 all: netlists
-	signoff sim signoff/rampart.toml tran --corner tt
-	signoff sim signoff/rampart.toml ac --corner tt
-	@cat build/signoff/rampart.sim.tran/spec/table.md build/signoff/rampart.sim.ac/spec/table.md
+	@status=0; \
+	for bench in tran ac; do \
+	  signoff sim signoff/rampart.toml $$bench --corner tt || status=1; \
+	  cat build/signoff/rampart.sim.$$bench/spec/table.md || status=1; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "a row was missed or a run failed; open rows are in signoff/pending"; fi; \
+	exit $$status
 
 netlists: $(NETLISTS)
 
