@@ -47,11 +47,17 @@ let zn = v(inn) / ((v(srcn) - v(an)) / 50)
 let s11p = db((zp - 50) / (zp + 50))
 let s11n = db((zn - 50) / (zn + 50))
 let cinp = imag(1 / zp) / (2 * pi * frequency) * 1e15
+meas ac core_gain_100m_db find gain at=100meg
 meas ac core_gain_1g_db find gain at=1g
+meas ac core_gain_2g5_db find gain at=2.5g
 meas ac core_gain_min_db min gain from=75meg to=2.5g
 meas ac s11p_max max s11p from=75meg to=2.5g
 meas ac s11n_max max s11n from=75meg to=2.5g
 meas ac core_cin_ff find cinp at=2.5g
+
+* report the droop from 100 MHz to the band edge
+let droop = core_gain_100m_db - core_gain_2g5_db
+echo "core_droop_db = $&droop"
 
 * check the measures that the worst case uses
 if s11p_max > -1000 and s11n_max > -1000

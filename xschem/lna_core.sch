@@ -16,11 +16,11 @@ C {ipin.sym} -400 -360 0 0 {name=p9 lab=vb4}
 C {ipin.sym} -400 -330 0 0 {name=p10 lab=vb5}
 C {ipin.sym} -400 -300 0 0 {name=p11 lab=vbt}
 C {ipin.sym} -400 -270 0 0 {name=p12 lab=vcm}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C1P model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C1P model=cap_cmim w=62.8u l=62.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 200 230 0 0 {name=l2 lab=g1p}
-T {5 pF, 10x M1 gate} 140 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 500 200 0 0 {name=R1P w=0.5u l=2.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {5.9 pF, 10x M1 gate} 140 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 500 200 0 0 {name=R1P w=0.5u l=1.94u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=l3 lab=vb1}
 C {lab_pin.sym} 500 230 0 0 {name=l4 lab=g1p}
 T {C1 corner 4.5 MHz} 440 250 0 0 0.15 0.15 {}
@@ -32,12 +32,12 @@ C {sg13g2_pr/rhigh.sym} 1100 200 0 0 {name=R3P w=0.5u l=1.4u model=rhigh body=vs
 C {lab_pin.sym} 1100 170 0 0 {name=l7 lab=ota}
 C {lab_pin.sym} 1100 230 0 0 {name=l8 lab=g3p}
 T {C3 corner 5 MHz} 1040 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M1P l=0.13u w=228u ng=114 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M1P l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l9 lab=xp}
 C {lab_pin.sym} 1380 200 0 0 {name=l10 lab=g1p}
 C {lab_pin.sym} 1420 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1420 200 0 1 {name=l12 lab=vss}
-T {5 mA, gm 55 mS} 1340 250 0 0 0.15 0.15 {}
+T {5.7 mA, gm 57 mS} 1340 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=M2P l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 170 0 1 {name=l13 lab=sp}
 C {lab_pin.sym} 1680 200 0 0 {name=l14 lab=vb2}
@@ -49,15 +49,15 @@ C {lab_pin.sym} 2020 170 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1980 200 0 0 {name=l18 lab=g3p}
 C {lab_pin.sym} 2020 230 0 1 {name=l19 lab=xp}
 C {lab_pin.sym} 2020 200 0 1 {name=l20 lab=vdd}
-T {2.8 mA, short L for pin C} 1940 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=RDP w=4u l=3.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.5 mA, short L for pin C} 1940 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=RDP w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 170 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 2300 230 0 0 {name=l22 lab=sp}
-T {270 ohm, M2 current (DR1)} 2240 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RCP w=1u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {258 ohm, M2 current at ss_cold (DR1)} 2240 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RCP w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 470 0 0 {name=l23 lab=sp}
 C {lab_pin.sym} 200 530 0 0 {name=l24 lab=cm}
-T {3 k, no DC} 140 550 0 0 0.15 0.15 {}
+T {6 k, no DC, light diff load} 140 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=C4P model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 470 0 0 {name=l25 lab=sp}
 C {lab_pin.sym} 500 530 0 0 {name=l26 lab=g4p}
@@ -66,34 +66,34 @@ C {sg13g2_pr/rhigh.sym} 800 500 0 0 {name=R4P w=0.5u l=240u model=rhigh body=vss
 C {lab_pin.sym} 800 470 0 0 {name=l27 lab=vb4}
 C {lab_pin.sym} 800 530 0 0 {name=l28 lab=g4p}
 T {710 k, corner 30x below C1} 740 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M4P l=0.5u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M4P l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 470 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1080 500 0 0 {name=l30 lab=g4p}
 C {lab_pin.sym} 1120 530 0 1 {name=l31 lab=s4p}
 C {lab_pin.sym} 1120 500 0 1 {name=l32 lab=vss}
-T {0.5 mA, VGS under 0.55 V at ss_cold (DR2)} 1040 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1400 500 0 0 {name=R2P w=2u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.27 mA at the same density, VGS under 0.55 V at ss_cold (DR2)} 1040 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 500 0 0 {name=R2P w=2u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 470 0 0 {name=l33 lab=s4p}
 C {lab_pin.sym} 1400 530 0 0 {name=l34 lab=inp}
-T {match, R2 + 1/gm4 near 620 ohm} 1340 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 500 0 0 {name=C2P model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {113 ohm, match with the halved gm4} 1340 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 500 0 0 {name=C2P model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 470 0 0 {name=l35 lab=inp}
 C {lab_pin.sym} 1700 530 0 0 {name=l36 lab=s4p}
-T {phase lead, S11 at 2.5 GHz} 1640 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=M5P l=0.5u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.86 pF lead, S11 at ss_hot} 1640 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=M5P l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 1 {name=l37 lab=s4p}
 C {lab_pin.sym} 1980 500 0 0 {name=l38 lab=vb5}
 C {lab_pin.sym} 2020 530 0 1 {name=l39 lab=r5p}
 C {lab_pin.sym} 2020 500 0 1 {name=l40 lab=vss}
-T {0.5 mA sink} 1940 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2300 500 0 0 {name=R5P w=2u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.27 mA sink} 1940 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2300 500 0 0 {name=R5P w=1u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 470 0 0 {name=l41 lab=r5p}
 C {lab_pin.sym} 2300 530 0 0 {name=l42 lab=vss}
-T {216 ohm degeneration} 2240 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C1N model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+T {430 ohm degeneration} 2240 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C1N model=cap_cmim w=62.8u l=62.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l43 lab=inn}
 C {lab_pin.sym} 200 830 0 0 {name=l44 lab=g1n}
-C {sg13g2_pr/rhigh.sym} 500 800 0 0 {name=R1N w=0.5u l=2.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 500 800 0 0 {name=R1N w=0.5u l=1.94u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 770 0 0 {name=l45 lab=vb1}
 C {lab_pin.sym} 500 830 0 0 {name=l46 lab=g1n}
 C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C3N model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 800 830 0 0 {name=l48 lab=g3n}
 C {sg13g2_pr/rhigh.sym} 1100 800 0 0 {name=R3N w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 770 0 0 {name=l49 lab=ota}
 C {lab_pin.sym} 1100 830 0 0 {name=l50 lab=g3n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M1N l=0.13u w=228u ng=114 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M1N l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l51 lab=xn}
 C {lab_pin.sym} 1380 800 0 0 {name=l52 lab=g1n}
 C {lab_pin.sym} 1420 830 0 1 {name=l53 lab=vss}
@@ -117,10 +117,10 @@ C {lab_pin.sym} 2020 770 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1980 800 0 0 {name=l60 lab=g3n}
 C {lab_pin.sym} 2020 830 0 1 {name=l61 lab=xn}
 C {lab_pin.sym} 2020 800 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=RDN w=4u l=3.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=RDN w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 770 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 2300 830 0 0 {name=l64 lab=sn}
-C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=RCN w=1u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=RCN w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1070 0 0 {name=l65 lab=sn}
 C {lab_pin.sym} 200 1130 0 0 {name=l66 lab=cm}
 C {sg13g2_pr/cap_cmim.sym} 500 1100 0 0 {name=C4N model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
@@ -129,29 +129,29 @@ C {lab_pin.sym} 500 1130 0 0 {name=l68 lab=g4n}
 C {sg13g2_pr/rhigh.sym} 800 1100 0 0 {name=R4N w=0.5u l=240u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1070 0 0 {name=l69 lab=vb4}
 C {lab_pin.sym} 800 1130 0 0 {name=l70 lab=g4n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1100 0 0 {name=M4N l=0.5u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1100 0 0 {name=M4N l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1070 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1080 1100 0 0 {name=l72 lab=g4n}
 C {lab_pin.sym} 1120 1130 0 1 {name=l73 lab=s4n}
 C {lab_pin.sym} 1120 1100 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 1100 0 0 {name=R2N w=2u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1100 0 0 {name=R2N w=2u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1070 0 0 {name=l75 lab=s4n}
 C {lab_pin.sym} 1400 1130 0 0 {name=l76 lab=inn}
-C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=C2N model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=C2N model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1070 0 0 {name=l77 lab=inn}
 C {lab_pin.sym} 1700 1130 0 0 {name=l78 lab=s4n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=M5N l=0.5u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=M5N l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1070 0 1 {name=l79 lab=s4n}
 C {lab_pin.sym} 1980 1100 0 0 {name=l80 lab=vb5}
 C {lab_pin.sym} 2020 1130 0 1 {name=l81 lab=r5n}
 C {lab_pin.sym} 2020 1100 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/rppd.sym} 2300 1100 0 0 {name=R5N w=2u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 1100 0 0 {name=R5N w=1u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 1070 0 0 {name=l83 lab=r5n}
 C {lab_pin.sym} 2300 1130 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CCM model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CCM model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l85 lab=cm}
 C {lab_pin.sym} 200 1430 0 0 {name=l86 lab=vss}
-T {1 pF, RC/2 x Ccm 1.5 ns (DR5)} 140 1450 0 0 0.15 0.15 {}
+T {0.5 pF, RC/2 x Ccm 1.5 ns (DR5)} 140 1450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1400 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 1 {name=l87 lab=om}
 C {lab_pin.sym} 480 1400 0 0 {name=l88 lab=cm}
