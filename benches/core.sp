@@ -1,13 +1,10 @@
 lna_core block bench
 
-* supply and bias voltages of lna_bias at tt
+* supplies, and the bias block from a 100 uA reference
 vdd vdd 0 {vdd}
-vb1 vb1 0 0.624
-vb2 vb2 0 0.908
-vb4 vb4 0 0.961
-vb5 vb5 0 0.552
-vbt vbt 0 0.381
-vcm vcm 0 0.642
+vbias vddb 0 {vdd}
+iref vddb iref dc 100u
+xbias vddb 0 iref vb1 vb2 vb4 vb5 vbt vcm vbf vbs lna_bias
 
 * 50 ohm sources through bench DC blocks, driven differentially
 vsp srcp 0 dc 0 ac 0.5
@@ -29,7 +26,7 @@ cwn sn 0 100f
 
 .control
 set num_threads=1
-save all @n.xdut.xm2p.nsg13_lv_nmos[ids] @n.xdut.xm4p.nsg13_lv_nmos[vgs]
+save all @n.xdut.xm2p.nsg13_lv_nmos[ids] @n.xdut.xm4p.nsg13_lv_nmos[vgs] @n.xdut.xm1p.nsg13_lv_nmos[gm] @n.xdut.xm3p.nsg13_lv_pmos[gm]
 op
 let idd = -i(vdd) * 1000
 let vgs4 = @n.xdut.xm4p.nsg13_lv_nmos[vgs]
@@ -39,6 +36,12 @@ echo "core_idd_ma = $&idd"
 echo "core_vgs4_v = $&vgs4"
 echo "core_vs4_v = $&vs4"
 echo "core_id2_ma = $&id2"
+
+* compare M2's current with the signal current at -24 dBm (14.1 mV peak per pin)
+let peak = (@n.xdut.xm1p.nsg13_lv_nmos[gm] + @n.xdut.xm3p.nsg13_lv_pmos[gm]) * 14.1e-3 * 1000
+let headroom = id2 / peak
+echo "core_signal_peak_ma = $&peak"
+echo "core_id2_over_peak = $&headroom"
 
 ac dec 40 10meg 5g
 let gain = db(v(sp, sn) / v(inp, inn))
