@@ -6,6 +6,10 @@ vbf vbf 0 0.95
 ibs 0 vbs dc 50u
 xmb vbs vbs 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
+* Decouple vbs as lna_bias does. Without it the Miller current of M7 moves vbs
+* and the bench reads about 0.3 dB low at 2.5 GHz.
+cbs vbs 0 2p
+
 * source from a tap and mixer load
 vsrc src 0 dc 0 ac 1 sin(0 0.2 1g)
 rsrc src in 100

@@ -1,10 +1,16 @@
 ladder block bench
 
-* stage output model and follower load
+* Model the stage output as 200 ohm with 250 fF, as the whole amplifier shows
+* at sp. Without the capacitance the loss that sel0 takes from out is missed.
 vsrc src 0 dc 0.6 ac 1
 rsrc src in 200
-xdut 0 in out sel0 sel1 sel2 sel3 sel4 lna_ladder
+csrc in 0 250f
+
+* ladder, follower and wire load
+vpin in pin dc 0
+xdut 0 pin out sel0 sel1 sel2 sel3 sel4 lna_ladder
 cload out 0 60f
+iprobe 0 out dc 0 ac 0
 
 * gain select, one-hot
 vsup sup 0 {vdd}
@@ -36,7 +42,7 @@ foreach k 0 1 2 3 4
   let plotnum = $k + 1
   setplot ac$&plotnum
   let gain = vdb(out)
-  let rin = real(v(in) * 200 / (v(src) - v(in)))
+  let rin = real(v(pin) / i(vpin))
   let g1g = 1e6
   meas ac g1g find gain at=1g
   let r100m = -1
@@ -75,5 +81,13 @@ let errors[2] = e3
 let errors[3] = e4
 let worst = vecmax(errors)
 echo "ladder_step_error_db = $&worst"
+
+* capacitance of the out node with every switch off
+alter vsel4 dc = 0
+alter vsrc ac = 0
+alter iprobe ac = 1
+ac lin 1 1g 1g
+let cout = imag(1 / v(out)) / (2 * pi * 1e9) * 1e15
+echo "ladder_out_node_ff = $&cout"
 .endc
 .end

@@ -60,58 +60,62 @@ C {sg13g2_pr/rppd.sym} 3040 -400 0 0 {name=RE4 w=4e-6 l=3.58e-6 model=rppd body=
 C {lab_pin.sym} 3040 -430 0 1 {name=l27 lab=t4}
 C {lab_pin.sym} 3040 -370 0 1 {name=l28 lab=vss}
 T {compensation} 600 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 640 -160 0 0 {name=CA model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+T {Same ratio as the string. Keep them small, because a selected tap with
+caps near the 80 fF on out becomes a capacitive divider with it and the
+low settings then roll off more than sel0 at ss_hot.} 600 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 -160 0 0 {name=CA model=cap_cmim w=2.0u l=2.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -190 0 1 {name=l29 lab=t0}
 C {lab_pin.sym} 640 -130 0 1 {name=l30 lab=t1}
-T {100 fF, raised to offset
-the load of out on t1} 670 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 -160 0 0 {name=CB model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
+T {6.3 fF, tau 3 ps} 670 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -160 0 0 {name=CB model=cap_cmim w=2.85u l=2.85u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -190 0 1 {name=l31 lab=t1}
 C {lab_pin.sym} 1040 -130 0 1 {name=l32 lab=t2}
-T {95 fF, raised to offset
-the load of out on t2} 1070 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 -160 0 0 {name=CC model=cap_cmim w=6.78u l=6.78u m=1 spiceprefix=X}
+T {12.6 fF} 1070 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 -160 0 0 {name=CC model=cap_cmim w=4.05u l=4.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 -190 0 1 {name=l33 lab=t2}
 C {lab_pin.sym} 1440 -130 0 1 {name=l34 lab=t3}
-T {70 fF, tau near 9 ps} 1470 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 -160 0 0 {name=CD model=cap_cmim w=10.1u l=10.1u m=1 spiceprefix=X}
+T {25 fF} 1470 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1840 -160 0 0 {name=CD model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1840 -190 0 1 {name=l35 lab=t3}
 C {lab_pin.sym} 1840 -130 0 1 {name=l36 lab=t4}
-T {155 fF, tau near 10 ps} 1870 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2240 -160 0 0 {name=CE model=cap_cmim w=10.1u l=10.1u m=1 spiceprefix=X}
+T {50 fF} 1870 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 -160 0 0 {name=CE model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 -190 0 1 {name=l37 lab=t4}
 C {lab_pin.sym} 2240 -130 0 1 {name=l38 lab=vss}
-T {155 fF, tau near 10 ps} 2270 -180 0 0 0.2 0.2 {}
+T {50 fF} 2270 -180 0 0 0.2 0.2 {}
 T {tap switches, gates at 0 or vdd} 600 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=M0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=M0 l=0.13u w=5.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 70 0 1 {name=l39 lab=t0}
 C {lab_pin.sym} 620 100 0 0 {name=l40 lab=sel0}
 C {lab_pin.sym} 660 130 0 1 {name=l41 lab=out}
 C {lab_pin.sym} 660 100 0 1 {name=l42 lab=vss}
-T {widest, lowest gain loss} 680 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 100 0 0 {name=M1 l=0.13u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {widest, though more width costs
+gain, as its junctions on t0 and
+out outweigh the lower resistance} 680 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 100 0 0 {name=M1 l=0.13u w=3.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 70 0 1 {name=l43 lab=t1}
 C {lab_pin.sym} 1020 100 0 0 {name=l44 lab=sel1}
 C {lab_pin.sym} 1060 130 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 1060 100 0 1 {name=l46 lab=vss}
 T {sets the tap 1 pole} 1080 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 100 0 0 {name=M2 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 100 0 0 {name=M2 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 70 0 1 {name=l47 lab=t2}
 C {lab_pin.sym} 1420 100 0 0 {name=l48 lab=sel2}
 C {lab_pin.sym} 1460 130 0 1 {name=l49 lab=out}
 C {lab_pin.sym} 1460 100 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 100 0 0 {name=M3 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 100 0 0 {name=M3 l=0.13u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 70 0 1 {name=l51 lab=t3}
 C {lab_pin.sym} 1820 100 0 0 {name=l52 lab=sel3}
 C {lab_pin.sym} 1860 130 0 1 {name=l53 lab=out}
 C {lab_pin.sym} 1860 100 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 100 0 0 {name=M4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 100 0 0 {name=M4 l=0.13u w=1.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 70 0 1 {name=l55 lab=t4}
 C {lab_pin.sym} 2220 100 0 0 {name=l56 lab=sel4}
 C {lab_pin.sym} 2260 130 0 1 {name=l57 lab=out}
 C {lab_pin.sym} 2260 100 0 1 {name=l58 lab=vss}
-T {low taps have little
-source resistance} 2280 130 0 0 0.2 0.2 {}
+T {Low taps have little source resistance. The on-resistance
+of M1 to M4 sets a pole with out that matches the loss
+sel0 takes when out loads sp directly.} 2280 130 0 0 0.2 0.2 {}
 T {wire loads} 600 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 640 340 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 640 310 0 1 {name=l59 lab=t0}
