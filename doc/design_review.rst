@@ -5,8 +5,10 @@ The plan of rampart-lna was reviewed before any circuit was drawn, by reading
 it against the specification and the locked limits and working concrete cases
 by hand. A second reading of the plan added DR12. Every finding below was fixed
 in the plan, and each names the bench or run that covers it. The last column
-says whether that run has been made on the present circuit, and where its
-figure can be found.
+says whether that run has been made on the present circuit and gives its
+figure. "signoff run" there means ``signoff run signoff/rampart.toml`` on the
+schematic netlists of the present sources, at tt, ss_cold, ss_hot and
+ff_cold.
 
 Severity is *high* where the case breaks a binding limit, *medium* where it
 voids a measurement or eats most of a margin, and *low* where it costs a
@@ -31,7 +33,7 @@ fraction of a margin.
      - M2 carries at least 1.3 times the peak signal current at every corner.
        RD is near 270 ohm, so M2 carries about 2.2 mA of M1's 5 mA at tt.
      - p1db at ss_cold; the operating-point figures of the core bench
-     - STATUS-DR1
+     - signoff run, schematic: row dr1_m2_current holds 1.38 at ss_cold (2.43 at ff_cold), and p1db reads -18.4 dBm at ss_cold
    * - DR2
      - A short-channel M4 needed about 0.74 V of VGS at ss_cold, which put
        s4 near 0.24 V and pushed the sink M5 into triode at the bottom of the
@@ -40,7 +42,7 @@ fraction of a margin.
      - M4 has L of 0.5 um or more, VGS4 stays under 0.55 V at ss_cold and s4
        sits at 0.4 V or more.
      - p1db at ss_cold; core_vgs4_v and core_vs4_v of the core bench
-     - STATUS-DR2
+     - signoff run, schematic: VGS4 0.545 V and s4 at 0.409 V at ss_cold (rows dr2_vgs4, dr2_vs4), p1db -18.4 dBm at ss_cold
    * - DR3
      - vcm is made from iref through rppd and moves with the resistor corner.
        At 0.54 V (bcs passives) the room below the output swing fell short,
@@ -50,14 +52,14 @@ fraction of a margin.
        benches are also run at the crossings (ss with bcs passives, ff with
        wcs passives) before the corners are closed.
      - crossing runs of the block benches; p1db at ss_cold
-     - STATUS-DR3
+     - not run: the crossing runs are still open (signoff/pending, crossings)
    * - DR4
      - With the inputs open at ff_cold, high-pass corners of C1, C3 and C4
        only a decade apart left 45 to 51 degrees below the band.
      - medium
      - C4's corner is placed about 30 times below those of C1 and C3.
      - loops, pm_feedback_deg at every corner
-     - STATUS-DR4
+     - signoff run, schematic: pm_feedback_deg 66.4 degrees at ss_cold and 69.9 at ff_cold, both crossings of every setting counted
    * - DR5
      - RC carries no DC, so for common mode the output was loaded by RD or
        the ladder alone. The feedback loop's common-mode gain then reached
@@ -68,7 +70,7 @@ fraction of a margin.
        mode at RF. The loop bench breaks both C4 paths in phase as well as in
        antiphase and reports the worse.
      - loops, pm_feedback_deg in common mode
-     - STATUS-DR5
+     - signoff run, schematic: common-mode feedback loop 67.2 degrees at ss_cold, 70.6 at tt
    * - DR6
      - The first gain chain left out the cascode split, the C1 and C3
        dividers against Miller-multiplied gates and the follower's loading,
@@ -78,7 +80,7 @@ fraction of a margin.
        capacitance they drive, the stage output node carries 100 fF or less,
        and the output follower is an isolated NMOS.
      - ac, gain_max_db at ss_hot
-     - STATUS-DR6
+     - signoff run, schematic: gain_max_db 16.68 dB at tt but 15.06 dB at ss_hot, so the row is open; the core side of sp carries about 205 fF against 100 fF
    * - DR7
      - The ladder taps' poles gave 0.8 to 1.8 dB of step error at 2.5 GHz on
        the ss corners.
@@ -86,7 +88,7 @@ fraction of a margin.
      - Each ladder resistor has a capacitor across it in the same ratio, and
        the ladder output node carries 100 fF or less.
      - steps at every corner; steps_mismatch over 30 samples
-     - STATUS-DR7
+     - signoff run, schematic: step_error_db 0.70 dB at ss_hot, 0.32 dB worst of 30 samples at tt; the ladder output node carries 79 fF
    * - DR8
      - With the inputs open, the differential loop crossed near 5 GHz with the
        output pole at 4.5 GHz and kept 27 to 34 degrees.
@@ -94,7 +96,7 @@ fraction of a margin.
      - The output, cascode-node and s4 poles together cost at most 45 degrees
        at the crossing. A phase-lead capacitor across R2 is allowed.
      - loops, pm_feedback_deg differential
-     - STATUS-DR8
+     - signoff run, schematic: differential loop 66.4 degrees at ss_cold, crossing at 3.2 GHz
    * - DR9
      - A common-mode loop with 35 dB of gain crossed between the pole and
        zero of the ladder coupling capacitor CL and kept 46 to 49 degrees.
@@ -102,7 +104,7 @@ fraction of a margin.
      - The common-mode loop gain is kept near 20 dB with its dominant pole at
        the OTA output, so it crosses below 3 MHz.
      - loops, pm_cm_deg
-     - STATUS-DR9
+     - signoff run, schematic: pm_cm_deg 54.8 degrees at ss_cold, crossing below 0.3 MHz at every corner; the loop gain is 31.8 dB at tt, above the 20 dB aim, and is listed as open
    * - DR10
      - With 50 ohm sources the feedback loop never reaches unity gain, so a
        phase-margin measure failed and voided the run. A gain taken against
@@ -113,7 +115,7 @@ fraction of a margin.
        resistors at 290 K. A loop that never reaches unity gain reports 180
        degrees with zero crossings.
      - unit tests of the measurements in tests/
-     - STATUS-DR10
+     - tests/ run in make check: known-answer tests of the gain, noise figure, loop-gain and margin measures, 180 degrees with no crossing included
    * - DR11
      - The widths that 75 mS of transconductance needs put about 1 pF on each
        pin, which gave S11 of -8.8 dB at 2.5 GHz.
@@ -122,7 +124,7 @@ fraction of a margin.
        higher overdrive than M1, and most of the transconductance comes from
        M1.
      - ac, s11_worst_db at every corner; core_cin_ff of the core bench
-     - STATUS-DR11
+     - signoff run, schematic: row dr11_pin_capacitance holds 571 fF at ss_hot, and s11_worst_db is -11.1 dB at ss_hot
    * - DR12
      - The gain, S11 and noise rows bind with the extracted core, but the
        whole-amplifier benches simulate the netlists built from the

@@ -18,7 +18,26 @@ Each side has a common-source input M1 with a cascode M2 and a split resistive l
 
 Every figure below comes from the schematic netlists (no block is drawn yet), from the run `signoff run signoff/rampart.toml` of the present sources at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). The worst corner is named. The limits are the specification's.
 
-RESULTS-TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Gain of a 1 GHz tone in transient, sel0, tt | at least 16 dB | 19.28 dB | tt | met |
+| Gain of a 1 GHz tone in transient, sel0 | at least 16 dB | 18.34 dB | ss_hot | met |
+| Least gain, 75 MHz to 2.5 GHz, sel0 | at least 16 dB | 15.06 dB (16.68 at tt) | ss_hot | missed, open |
+| Worst S11 of either side, every setting | at most -8 dB | -11.14 dB | ss_hot | met |
+| Worst noise figure, 0.3 to 2.5 GHz, sel0 | at most 5.0 dB | 3.95 dB (3.01 at tt) | ss_hot | met |
+| Worst error of the four 6 dB steps | at most 1 dB | 0.70 dB | ss_hot | met |
+| Worst step error, 30 mismatch samples | at most 1 dB | 0.32 dB | tt | met |
+| Input P1dB, 1 GHz, sel0 | at least -24 dBm | -18.39 dBm | ss_cold | met |
+| Supply power | at most 20 mW | 18.41 mW | tt | met |
+| Phase margin, feedback loop, inputs open | at least 45 deg | 66.4 deg | ss_cold | met |
+| Phase margin, common-mode loop | at least 45 deg | 54.8 deg | ss_cold | met |
+| Least Rollett K, 10 MHz to 10 GHz | above 1 | 14.8 | ff_cold | met |
+| Start-up settling after the supply ramp | at most 10 us | 3.85 us | ss_cold | met |
+| Model against transistors, gain at 1 GHz | at most 1 dB | none, the model is not built | | open |
+| Least gain, 75 MHz to 2.5 GHz (stretch) | at least 20 dB | 16.68 dB | tt | missed |
+| IIP3, two tones near 1 GHz (stretch) | at least -14 dBm | -9.00 dBm | tt | met |
+
+The gain at 1 GHz in the five settings is 19.28, 13.32, 7.36, 1.38 and -4.62 dB at tt (ac bench), and the worst noise figure over 0.3 to 2.5 GHz is 3.01, 6.92, 11.87, 17.42 and 23.30 dB (noise bench), from the same run. The project also holds four rules of its design review as rows on the core testbench, and all four are met: M2 carries 1.38 times the peak signal current at ss_cold, M4's gate-source voltage is 0.545 V and its source sits at 0.409 V at ss_cold, and a pin carries 571 fF at ss_hot.
 
 The rows that are not met, and the parts that are not built yet, are listed with their figures in signoff/pending. That list is printed by every `make check`.
 
