@@ -16,18 +16,39 @@ C {ipin.sym} -400 -360 0 0 {name=p9 lab=vb4}
 C {ipin.sym} -400 -330 0 0 {name=p10 lab=vb5}
 C {ipin.sym} -400 -300 0 0 {name=p11 lab=vbt}
 C {ipin.sym} -400 -270 0 0 {name=p12 lab=vcm}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C1P model=cap_cmim w=62.8u l=62.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 170 0 0 {name=l1 lab=inp}
-C {lab_pin.sym} 200 230 0 0 {name=l2 lab=g1p}
-T {5.9 pF, 10x M1 gate} 140 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C1P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 170 0 0 {name=l1_C1P1 lab=inp}
+C {lab_pin.sym} 200 230 0 0 {name=l2_C1P1 lab=g1p}
+C {sg13g2_pr/cap_cmim.sym} 260 200 0 0 {name=C1P_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 170 0 0 {name=l1_C1P2 lab=inp}
+C {lab_pin.sym} 260 230 0 0 {name=l2_C1P2 lab=g1p}
+C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=C1P_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 170 0 0 {name=l1_C1P3 lab=inp}
+C {lab_pin.sym} 320 230 0 0 {name=l2_C1P3 lab=g1p}
+C {sg13g2_pr/cap_cmim.sym} 380 200 0 0 {name=C1P_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 170 0 0 {name=l1_C1P4 lab=inp}
+C {lab_pin.sym} 380 230 0 0 {name=l2_C1P4 lab=g1p}
+T {4 units, 5.4 pF, 9x M1 gate} 140 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 500 200 0 0 {name=R1P w=0.5u l=1.94u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=l3 lab=vb1}
 C {lab_pin.sym} 500 230 0 0 {name=l4 lab=g1p}
 T {C1 corner 4.5 MHz} 440 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C3P model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l5 lab=inp}
-C {lab_pin.sym} 800 230 0 0 {name=l6 lab=g3p}
-T {7 pF, 10x M3 gate} 740 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C3P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 170 0 0 {name=l5_C3P1 lab=inp}
+C {lab_pin.sym} 800 230 0 0 {name=l6_C3P1 lab=g3p}
+C {sg13g2_pr/cap_cmim.sym} 860 200 0 0 {name=C3P_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 860 170 0 0 {name=l5_C3P2 lab=inp}
+C {lab_pin.sym} 860 230 0 0 {name=l6_C3P2 lab=g3p}
+C {sg13g2_pr/cap_cmim.sym} 920 200 0 0 {name=C3P_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 170 0 0 {name=l5_C3P3 lab=inp}
+C {lab_pin.sym} 920 230 0 0 {name=l6_C3P3 lab=g3p}
+C {sg13g2_pr/cap_cmim.sym} 980 200 0 0 {name=C3P_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 980 170 0 0 {name=l5_C3P4 lab=inp}
+C {lab_pin.sym} 980 230 0 0 {name=l6_C3P4 lab=g3p}
+C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=C3P_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 170 0 0 {name=l5_C3P5 lab=inp}
+C {lab_pin.sym} 1040 230 0 0 {name=l6_C3P5 lab=g3p}
+T {5 units, 6.8 pF, 10x M3 gate} 740 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1100 200 0 0 {name=R3P w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 170 0 0 {name=l7 lab=ota}
 C {lab_pin.sym} 1100 230 0 0 {name=l8 lab=g3p}
@@ -58,10 +79,10 @@ C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RCP w=1u l=22.6u model=rppd body=vss sp
 C {lab_pin.sym} 200 470 0 0 {name=l23 lab=sp}
 C {lab_pin.sym} 200 530 0 0 {name=l24 lab=cm}
 T {6 k, no DC, light diff load} 140 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=C4P model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 470 0 0 {name=l25 lab=sp}
-C {lab_pin.sym} 500 530 0 0 {name=l26 lab=g4p}
-T {1.5 pF} 440 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=C4P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 470 0 0 {name=l25_C4P1 lab=sp}
+C {lab_pin.sym} 500 530 0 0 {name=l26_C4P1 lab=g4p}
+T {1 unit, 1.36 pF} 440 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 800 500 0 0 {name=R4P w=0.5u l=240u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l27 lab=vb4}
 C {lab_pin.sym} 800 530 0 0 {name=l28 lab=g4p}
@@ -90,15 +111,36 @@ C {sg13g2_pr/rppd.sym} 2300 500 0 0 {name=R5P w=1u l=1.4u model=rppd body=vss sp
 C {lab_pin.sym} 2300 470 0 0 {name=l41 lab=r5p}
 C {lab_pin.sym} 2300 530 0 0 {name=l42 lab=vss}
 T {430 ohm degeneration} 2240 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C1N model=cap_cmim w=62.8u l=62.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l43 lab=inn}
-C {lab_pin.sym} 200 830 0 0 {name=l44 lab=g1n}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C1N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 770 0 0 {name=l43_C1N1 lab=inn}
+C {lab_pin.sym} 200 830 0 0 {name=l44_C1N1 lab=g1n}
+C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=C1N_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 770 0 0 {name=l43_C1N2 lab=inn}
+C {lab_pin.sym} 260 830 0 0 {name=l44_C1N2 lab=g1n}
+C {sg13g2_pr/cap_cmim.sym} 320 800 0 0 {name=C1N_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 770 0 0 {name=l43_C1N3 lab=inn}
+C {lab_pin.sym} 320 830 0 0 {name=l44_C1N3 lab=g1n}
+C {sg13g2_pr/cap_cmim.sym} 380 800 0 0 {name=C1N_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 770 0 0 {name=l43_C1N4 lab=inn}
+C {lab_pin.sym} 380 830 0 0 {name=l44_C1N4 lab=g1n}
 C {sg13g2_pr/rhigh.sym} 500 800 0 0 {name=R1N w=0.5u l=1.94u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 770 0 0 {name=l45 lab=vb1}
 C {lab_pin.sym} 500 830 0 0 {name=l46 lab=g1n}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C3N model=cap_cmim w=68.3u l=68.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l47 lab=inn}
-C {lab_pin.sym} 800 830 0 0 {name=l48 lab=g3n}
+C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C3N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 770 0 0 {name=l47_C3N1 lab=inn}
+C {lab_pin.sym} 800 830 0 0 {name=l48_C3N1 lab=g3n}
+C {sg13g2_pr/cap_cmim.sym} 860 800 0 0 {name=C3N_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 860 770 0 0 {name=l47_C3N2 lab=inn}
+C {lab_pin.sym} 860 830 0 0 {name=l48_C3N2 lab=g3n}
+C {sg13g2_pr/cap_cmim.sym} 920 800 0 0 {name=C3N_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 770 0 0 {name=l47_C3N3 lab=inn}
+C {lab_pin.sym} 920 830 0 0 {name=l48_C3N3 lab=g3n}
+C {sg13g2_pr/cap_cmim.sym} 980 800 0 0 {name=C3N_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 980 770 0 0 {name=l47_C3N4 lab=inn}
+C {lab_pin.sym} 980 830 0 0 {name=l48_C3N4 lab=g3n}
+C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=C3N_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 770 0 0 {name=l47_C3N5 lab=inn}
+C {lab_pin.sym} 1040 830 0 0 {name=l48_C3N5 lab=g3n}
 C {sg13g2_pr/rhigh.sym} 1100 800 0 0 {name=R3N w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 770 0 0 {name=l49 lab=ota}
 C {lab_pin.sym} 1100 830 0 0 {name=l50 lab=g3n}
@@ -123,9 +165,9 @@ C {lab_pin.sym} 2300 830 0 0 {name=l64 lab=sn}
 C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=RCN w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1070 0 0 {name=l65 lab=sn}
 C {lab_pin.sym} 200 1130 0 0 {name=l66 lab=cm}
-C {sg13g2_pr/cap_cmim.sym} 500 1100 0 0 {name=C4N model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 1070 0 0 {name=l67 lab=sn}
-C {lab_pin.sym} 500 1130 0 0 {name=l68 lab=g4n}
+C {sg13g2_pr/cap_cmim.sym} 500 1100 0 0 {name=C4N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1070 0 0 {name=l67_C4N1 lab=sn}
+C {lab_pin.sym} 500 1130 0 0 {name=l68_C4N1 lab=g4n}
 C {sg13g2_pr/rhigh.sym} 800 1100 0 0 {name=R4N w=0.5u l=240u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1070 0 0 {name=l69 lab=vb4}
 C {lab_pin.sym} 800 1130 0 0 {name=l70 lab=g4n}
@@ -187,10 +229,25 @@ C {lab_pin.sym} 2320 1370 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 2280 1400 0 0 {name=l108 lab=om}
 C {lab_pin.sym} 2320 1430 0 1 {name=l109 lab=ota}
 C {lab_pin.sym} 2320 1400 0 1 {name=l110 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 200 1700 0 0 {name=CC model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1670 0 0 {name=l111 lab=ota}
-C {lab_pin.sym} 200 1730 0 0 {name=l112 lab=vdd}
-T {8 pF, dominant pole} 140 1750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1700 0 0 {name=CC_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1670 0 0 {name=l111_CC1 lab=ota}
+C {lab_pin.sym} 200 1730 0 0 {name=l112_CC1 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 260 1700 0 0 {name=CC_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1670 0 0 {name=l111_CC2 lab=ota}
+C {lab_pin.sym} 260 1730 0 0 {name=l112_CC2 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 320 1700 0 0 {name=CC_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1670 0 0 {name=l111_CC3 lab=ota}
+C {lab_pin.sym} 320 1730 0 0 {name=l112_CC3 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 380 1700 0 0 {name=CC_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 1670 0 0 {name=l111_CC4 lab=ota}
+C {lab_pin.sym} 380 1730 0 0 {name=l112_CC4 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 440 1700 0 0 {name=CC_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 1670 0 0 {name=l111_CC5 lab=ota}
+C {lab_pin.sym} 440 1730 0 0 {name=l112_CC5 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 500 1700 0 0 {name=CC_6 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1670 0 0 {name=l111_CC6 lab=ota}
+C {lab_pin.sym} 500 1730 0 0 {name=l112_CC6 lab=vdd}
+T {6 units, 8.1 pF, dominant pole} 140 1750 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 500 1700 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 500 1670 0 0 {name=l113 lab=xp}
 C {lab_pin.sym} 500 1730 0 0 {name=l114 lab=vss}
