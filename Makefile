@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check test signoff clean
+.PHONY: all netlists check test signoff clean layout layout-png
 
 # run the main benches at typical and show signoff's tables
 # A missed row makes signoff sim exit 1, so both benches run before the status is returned.
@@ -21,6 +21,18 @@ all: netlists
 	exit $$status
 
 netlists: $(NETLISTS)
+
+# draw lna_core in Magic and add the resistor layers that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_GDS := build/layout/lna_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/lna_core.tcl layout/resistor_layers.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
+	$(PYTHON_EXE) layout/resistor_layers.py $@
 
 # netlist each leaf schematic as a subcircuit
 build/%.spice: xschem/%.sch | build/.xschem

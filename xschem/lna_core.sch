@@ -248,46 +248,3 @@ C {sg13g2_pr/cap_cmim.sym} 500 1700 0 0 {name=CC_6 model=cap_cmim w=30u l=30u m=
 C {lab_pin.sym} 500 1670 0 0 {name=l111_CC6 lab=ota}
 C {lab_pin.sym} 500 1730 0 0 {name=l112_CC6 lab=vdd}
 T {6 units, 8.1 pF, dominant pole} 140 1750 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 500 1700 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 1670 0 0 {name=l113 lab=xp}
-C {lab_pin.sym} 500 1730 0 0 {name=l114 lab=vss}
-T {wire load} 440 1750 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1700 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 0 {name=l115 lab=xn}
-C {lab_pin.sym} 800 1730 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 1700 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1100 1670 0 0 {name=l117 lab=sp}
-C {lab_pin.sym} 1100 1730 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1700 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1400 1670 0 0 {name=l119 lab=sn}
-C {lab_pin.sym} 1400 1730 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 1700 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1700 1670 0 0 {name=l121 lab=g1p}
-C {lab_pin.sym} 1700 1730 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1700 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 1670 0 0 {name=l123 lab=g1n}
-C {lab_pin.sym} 2000 1730 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 1700 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2300 1670 0 0 {name=l125 lab=g3p}
-C {lab_pin.sym} 2300 1730 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2000 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1970 0 0 {name=l127 lab=g3n}
-C {lab_pin.sym} 200 2030 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 2000 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 1970 0 0 {name=l129 lab=g4p}
-C {lab_pin.sym} 500 2030 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2000 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 1970 0 0 {name=l131 lab=g4n}
-C {lab_pin.sym} 800 2030 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 2000 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 1970 0 0 {name=l133 lab=s4p}
-C {lab_pin.sym} 1100 2030 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 2000 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1970 0 0 {name=l135 lab=s4n}
-C {lab_pin.sym} 1400 2030 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 2000 0 0 {name=CW13 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1700 1970 0 0 {name=l137 lab=inp}
-C {lab_pin.sym} 1700 2030 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2000 0 0 {name=CW14 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2000 1970 0 0 {name=l139 lab=inn}
-C {lab_pin.sym} 2000 2030 0 0 {name=l140 lab=vss}
