@@ -24,21 +24,37 @@ xcln sn ln cap_cmim w=73u l=73u
 xrln ln 0 0 rppd w=1u l=3.6u
 cwn sn 0 100f
 
+* copies of M1, M3 and RD that read the core's own nets
+* The extraction renumbers the core's devices, so their operating point is
+* taken from bench copies driven with the core's terminal voltages.
+eg1 g1copy 0 xdut.g1p 0 1
+ex1 x1copy 0 xdut.xp 0 1
+xm1copy x1copy g1copy 0 0 sg13_lv_nmos w=270u l=0.13u ng=135
+eg3 g3copy 0 xdut.g3p 0 1
+ex3 x3copy 0 xdut.xp 0 1
+evdd3 vdd3copy 0 vdd 0 1
+xm3copy x3copy g3copy vdd3copy vdd3copy sg13_lv_pmos w=150u l=0.13u ng=75
+erd rdtop 0 vdd sp 1
+vrd rdtop rdmeas 0
+xrdcopy rdmeas 0 0 rppd w=4u l=3.7u
+
 .control
 set num_threads=1
-save all @n.xdut.xm2p.nsg13_lv_nmos[ids] @n.xdut.xm4p.nsg13_lv_nmos[vgs] @n.xdut.xm1p.nsg13_lv_nmos[gm] @n.xdut.xm3p.nsg13_lv_pmos[gm]
+save all @n.xm1copy.nsg13_lv_nmos[gm] @n.xm1copy.nsg13_lv_nmos[vdss] @n.xm3copy.nsg13_lv_pmos[gm]
 op
 let idd = -i(vdd) * 1000
-let vgs4 = @n.xdut.xm4p.nsg13_lv_nmos[vgs]
+let vgs4 = v(xdut.g4p) - v(xdut.s4p)
 let vs4 = v(xdut.s4p)
-let id2 = @n.xdut.xm2p.nsg13_lv_nmos[ids] * 1000
+let id2 = i(vrd) * 1000
+let xspare = v(xdut.xp) - @n.xm1copy.nsg13_lv_nmos[vdss]
 echo "core_idd_ma = $&idd"
 echo "core_vgs4_v = $&vgs4"
 echo "core_vs4_v = $&vs4"
 echo "core_id2_ma = $&id2"
+echo "core_x_spare_v = $&xspare"
 
 * compare M2's current with the signal current at -24 dBm (14.1 mV peak per pin)
-let peak = (@n.xdut.xm1p.nsg13_lv_nmos[gm] + @n.xdut.xm3p.nsg13_lv_pmos[gm]) * 14.1e-3 * 1000
+let peak = (@n.xm1copy.nsg13_lv_nmos[gm] + @n.xm3copy.nsg13_lv_pmos[gm]) * 14.1e-3 * 1000
 let headroom = id2 / peak
 echo "core_signal_peak_ma = $&peak"
 echo "core_id2_over_peak = $&headroom"
