@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check test signoff clean
+.PHONY: all netlists check test signoff crossings clean
 
 # run the main benches at typical and show signoff's tables
 # A missed row makes signoff sim exit 1, so both benches run before the status is returned.
@@ -42,6 +42,19 @@ signoff: netlists
 	done
 
 check: test signoff
+
+# run the block benches, loops and start-up once at every crossing, outside CI
+CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_hot ff_bcs_hot tt_high_hot
+CROSSING_BENCHES := core ladder follower bias loops startup
+crossings: netlists
+	@mkdir -p build
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/rampart_crossings.toml $(CROSSING_BENCHES) --corner $$corner || status=1; \
+	done > build/crossings.log 2>&1; \
+	cat build/crossings.log; \
+	$(PYTHON) -m rampart.record build/crossings.log doc/crossings.md "Block benches at the crossings" "$(CROSSING_BENCHES)" "$(CROSSINGS)" || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build
