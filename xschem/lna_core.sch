@@ -4,290 +4,343 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -540 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -510 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 -480 0 0 {name=p5 lab=sp}
-C {opin.sym} -400 -450 0 0 {name=p6 lab=sn}
-C {ipin.sym} -400 -420 0 0 {name=p7 lab=vb1}
-C {ipin.sym} -400 -390 0 0 {name=p8 lab=vb2}
-C {ipin.sym} -400 -360 0 0 {name=p9 lab=vb4}
-C {ipin.sym} -400 -330 0 0 {name=p10 lab=vb5}
-C {ipin.sym} -400 -300 0 0 {name=p11 lab=vbt}
-C {ipin.sym} -400 -270 0 0 {name=p12 lab=vcm}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C1P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 170 0 0 {name=l1_C1P1 lab=inp}
-C {lab_pin.sym} 200 230 0 0 {name=l2_C1P1 lab=g1p}
-C {sg13g2_pr/cap_cmim.sym} 260 200 0 0 {name=C1P_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 170 0 0 {name=l1_C1P2 lab=inp}
-C {lab_pin.sym} 260 230 0 0 {name=l2_C1P2 lab=g1p}
-C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=C1P_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 0 {name=l1_C1P3 lab=inp}
-C {lab_pin.sym} 320 230 0 0 {name=l2_C1P3 lab=g1p}
-C {sg13g2_pr/cap_cmim.sym} 380 200 0 0 {name=C1P_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 380 170 0 0 {name=l1_C1P4 lab=inp}
-C {lab_pin.sym} 380 230 0 0 {name=l2_C1P4 lab=g1p}
-T {4 units, 5.4 pF, 9x M1 gate} 140 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 500 200 0 0 {name=R1P w=0.5u l=1.94u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 170 0 0 {name=l3 lab=vb1}
-C {lab_pin.sym} 500 230 0 0 {name=l4 lab=g1p}
-T {C1 corner 4.5 MHz} 440 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C3P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l5_C3P1 lab=inp}
-C {lab_pin.sym} 800 230 0 0 {name=l6_C3P1 lab=g3p}
-C {sg13g2_pr/cap_cmim.sym} 860 200 0 0 {name=C3P_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 860 170 0 0 {name=l5_C3P2 lab=inp}
-C {lab_pin.sym} 860 230 0 0 {name=l6_C3P2 lab=g3p}
-C {sg13g2_pr/cap_cmim.sym} 920 200 0 0 {name=C3P_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 0 {name=l5_C3P3 lab=inp}
-C {lab_pin.sym} 920 230 0 0 {name=l6_C3P3 lab=g3p}
-C {sg13g2_pr/cap_cmim.sym} 980 200 0 0 {name=C3P_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 980 170 0 0 {name=l5_C3P4 lab=inp}
-C {lab_pin.sym} 980 230 0 0 {name=l6_C3P4 lab=g3p}
-C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=C3P_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 170 0 0 {name=l5_C3P5 lab=inp}
-C {lab_pin.sym} 1040 230 0 0 {name=l6_C3P5 lab=g3p}
-T {5 units, 6.8 pF, 10x M3 gate} 740 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1100 200 0 0 {name=R3P w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 170 0 0 {name=l7 lab=ota}
-C {lab_pin.sym} 1100 230 0 0 {name=l8 lab=g3p}
-T {C3 corner 5 MHz} 1040 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M1P l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 1 {name=l9 lab=xp}
-C {lab_pin.sym} 1380 200 0 0 {name=l10 lab=g1p}
-C {lab_pin.sym} 1420 230 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1420 200 0 1 {name=l12 lab=vss}
-T {5.7 mA, gm 57 mS} 1340 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=M2P l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 170 0 1 {name=l13 lab=sp}
-C {lab_pin.sym} 1680 200 0 0 {name=l14 lab=vb2}
-C {lab_pin.sym} 1720 230 0 1 {name=l15 lab=xp}
-C {lab_pin.sym} 1720 200 0 1 {name=l16 lab=vss}
-T {2.2 mA, x near 0.27 V} 1640 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=M3P l=0.13u w=150u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1980 200 0 0 {name=l18 lab=g3p}
-C {lab_pin.sym} 2020 230 0 1 {name=l19 lab=xp}
-C {lab_pin.sym} 2020 200 0 1 {name=l20 lab=vdd}
-T {3.5 mA, short L for pin C} 1940 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=RDP w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2300 170 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 2300 230 0 0 {name=l22 lab=sp}
-T {258 ohm, M2 current at ss_cold (DR1)} 2240 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=RCP w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 470 0 0 {name=l23 lab=sp}
-C {lab_pin.sym} 200 530 0 0 {name=l24 lab=cm}
-T {6 k, no DC, light diff load} 140 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=C4P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 470 0 0 {name=l25_C4P1 lab=sp}
-C {lab_pin.sym} 500 530 0 0 {name=l26_C4P1 lab=g4p}
-T {1 unit, 1.36 pF} 440 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 800 500 0 0 {name=R4P w=0.5u l=240u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 470 0 0 {name=l27 lab=vb4}
-C {lab_pin.sym} 800 530 0 0 {name=l28 lab=g4p}
-T {710 k, corner 30x below C1} 740 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M4P l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 470 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1080 500 0 0 {name=l30 lab=g4p}
-C {lab_pin.sym} 1120 530 0 1 {name=l31 lab=s4p}
-C {lab_pin.sym} 1120 500 0 1 {name=l32 lab=vss}
-T {0.27 mA at the same density, VGS under 0.55 V at ss_cold (DR2)} 1040 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1400 500 0 0 {name=R2P w=2u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 470 0 0 {name=l33 lab=s4p}
-C {lab_pin.sym} 1400 530 0 0 {name=l34 lab=inp}
-T {113 ohm, match with the halved gm4} 1340 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 500 0 0 {name=C2P model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 470 0 0 {name=l35 lab=inp}
-C {lab_pin.sym} 1700 530 0 0 {name=l36 lab=s4p}
-T {0.86 pF lead, S11 at ss_hot} 1640 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=M5P l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 470 0 1 {name=l37 lab=s4p}
-C {lab_pin.sym} 1980 500 0 0 {name=l38 lab=vb5}
-C {lab_pin.sym} 2020 530 0 1 {name=l39 lab=r5p}
-C {lab_pin.sym} 2020 500 0 1 {name=l40 lab=vss}
-T {0.27 mA sink} 1940 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2300 500 0 0 {name=R5P w=1u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2300 470 0 0 {name=l41 lab=r5p}
-C {lab_pin.sym} 2300 530 0 0 {name=l42 lab=vss}
-T {430 ohm degeneration} 2240 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C1N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l43_C1N1 lab=inn}
-C {lab_pin.sym} 200 830 0 0 {name=l44_C1N1 lab=g1n}
-C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=C1N_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 770 0 0 {name=l43_C1N2 lab=inn}
-C {lab_pin.sym} 260 830 0 0 {name=l44_C1N2 lab=g1n}
-C {sg13g2_pr/cap_cmim.sym} 320 800 0 0 {name=C1N_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 770 0 0 {name=l43_C1N3 lab=inn}
-C {lab_pin.sym} 320 830 0 0 {name=l44_C1N3 lab=g1n}
-C {sg13g2_pr/cap_cmim.sym} 380 800 0 0 {name=C1N_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 380 770 0 0 {name=l43_C1N4 lab=inn}
-C {lab_pin.sym} 380 830 0 0 {name=l44_C1N4 lab=g1n}
-C {sg13g2_pr/rhigh.sym} 500 800 0 0 {name=R1N w=0.5u l=1.94u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 770 0 0 {name=l45 lab=vb1}
-C {lab_pin.sym} 500 830 0 0 {name=l46 lab=g1n}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C3N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l47_C3N1 lab=inn}
-C {lab_pin.sym} 800 830 0 0 {name=l48_C3N1 lab=g3n}
-C {sg13g2_pr/cap_cmim.sym} 860 800 0 0 {name=C3N_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 860 770 0 0 {name=l47_C3N2 lab=inn}
-C {lab_pin.sym} 860 830 0 0 {name=l48_C3N2 lab=g3n}
-C {sg13g2_pr/cap_cmim.sym} 920 800 0 0 {name=C3N_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 920 770 0 0 {name=l47_C3N3 lab=inn}
-C {lab_pin.sym} 920 830 0 0 {name=l48_C3N3 lab=g3n}
-C {sg13g2_pr/cap_cmim.sym} 980 800 0 0 {name=C3N_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 980 770 0 0 {name=l47_C3N4 lab=inn}
-C {lab_pin.sym} 980 830 0 0 {name=l48_C3N4 lab=g3n}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=C3N_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 770 0 0 {name=l47_C3N5 lab=inn}
-C {lab_pin.sym} 1040 830 0 0 {name=l48_C3N5 lab=g3n}
-C {sg13g2_pr/rhigh.sym} 1100 800 0 0 {name=R3N w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 770 0 0 {name=l49 lab=ota}
-C {lab_pin.sym} 1100 830 0 0 {name=l50 lab=g3n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=M1N l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 770 0 1 {name=l51 lab=xn}
-C {lab_pin.sym} 1380 800 0 0 {name=l52 lab=g1n}
-C {lab_pin.sym} 1420 830 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 1420 800 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=M2N l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 770 0 1 {name=l55 lab=sn}
-C {lab_pin.sym} 1680 800 0 0 {name=l56 lab=vb2}
-C {lab_pin.sym} 1720 830 0 1 {name=l57 lab=xn}
-C {lab_pin.sym} 1720 800 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=M3N l=0.13u w=150u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 1980 800 0 0 {name=l60 lab=g3n}
-C {lab_pin.sym} 2020 830 0 1 {name=l61 lab=xn}
-C {lab_pin.sym} 2020 800 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=RDN w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2300 770 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 2300 830 0 0 {name=l64 lab=sn}
-C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=RCN w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1070 0 0 {name=l65 lab=sn}
-C {lab_pin.sym} 200 1130 0 0 {name=l66 lab=cm}
-C {sg13g2_pr/cap_cmim.sym} 500 1100 0 0 {name=C4N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 1070 0 0 {name=l67_C4N1 lab=sn}
-C {lab_pin.sym} 500 1130 0 0 {name=l68_C4N1 lab=g4n}
-C {sg13g2_pr/rhigh.sym} 800 1100 0 0 {name=R4N w=0.5u l=240u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1070 0 0 {name=l69 lab=vb4}
-C {lab_pin.sym} 800 1130 0 0 {name=l70 lab=g4n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1100 0 0 {name=M4N l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1070 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1080 1100 0 0 {name=l72 lab=g4n}
-C {lab_pin.sym} 1120 1130 0 1 {name=l73 lab=s4n}
-C {lab_pin.sym} 1120 1100 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 1100 0 0 {name=R2N w=2u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 1070 0 0 {name=l75 lab=s4n}
-C {lab_pin.sym} 1400 1130 0 0 {name=l76 lab=inn}
-C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=C2N model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1070 0 0 {name=l77 lab=inn}
-C {lab_pin.sym} 1700 1130 0 0 {name=l78 lab=s4n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=M5N l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1070 0 1 {name=l79 lab=s4n}
-C {lab_pin.sym} 1980 1100 0 0 {name=l80 lab=vb5}
-C {lab_pin.sym} 2020 1130 0 1 {name=l81 lab=r5n}
-C {lab_pin.sym} 2020 1100 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/rppd.sym} 2300 1100 0 0 {name=R5N w=1u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2300 1070 0 0 {name=l83 lab=r5n}
-C {lab_pin.sym} 2300 1130 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CCM model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1370 0 0 {name=l85 lab=cm}
-C {lab_pin.sym} 200 1430 0 0 {name=l86 lab=vss}
-T {0.5 pF, RC/2 x Ccm 1.5 ns (DR5)} 140 1450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1400 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1370 0 1 {name=l87 lab=om}
-C {lab_pin.sym} 480 1400 0 0 {name=l88 lab=cm}
-C {lab_pin.sym} 520 1430 0 1 {name=l89 lab=sa}
-C {lab_pin.sym} 520 1400 0 1 {name=l90 lab=vss}
-T {weak inversion pair} 440 1450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1370 0 1 {name=l91 lab=ota}
-C {lab_pin.sym} 780 1400 0 0 {name=l92 lab=vcm}
-C {lab_pin.sym} 820 1430 0 1 {name=l93 lab=sb}
-C {lab_pin.sym} 820 1400 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1100 1400 0 0 {name=RSA w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 1370 0 0 {name=l95 lab=sa}
-C {lab_pin.sym} 1100 1430 0 0 {name=l96 lab=tail}
-T {degeneration, sets loop crossing} 1040 1450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1400 1400 0 0 {name=RSB w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 1370 0 0 {name=l97 lab=sb}
-C {lab_pin.sym} 1400 1430 0 0 {name=l98 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1400 0 0 {name=MT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1370 0 1 {name=l99 lab=tail}
-C {lab_pin.sym} 1680 1400 0 0 {name=l100 lab=vbt}
-C {lab_pin.sym} 1720 1430 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 1720 1400 0 1 {name=l102 lab=vss}
-T {2 uA tail} 1640 1450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=MPA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 1980 1400 0 0 {name=l104 lab=om}
-C {lab_pin.sym} 2020 1430 0 1 {name=l105 lab=om}
-C {lab_pin.sym} 2020 1400 0 1 {name=l106 lab=vdd}
-T {mirror near M3 density} 1940 1450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1400 0 0 {name=MPB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 1370 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 2280 1400 0 0 {name=l108 lab=om}
-C {lab_pin.sym} 2320 1430 0 1 {name=l109 lab=ota}
-C {lab_pin.sym} 2320 1400 0 1 {name=l110 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 200 1700 0 0 {name=CC_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1670 0 0 {name=l111_CC1 lab=ota}
-C {lab_pin.sym} 200 1730 0 0 {name=l112_CC1 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 260 1700 0 0 {name=CC_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1670 0 0 {name=l111_CC2 lab=ota}
-C {lab_pin.sym} 260 1730 0 0 {name=l112_CC2 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 320 1700 0 0 {name=CC_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 1670 0 0 {name=l111_CC3 lab=ota}
-C {lab_pin.sym} 320 1730 0 0 {name=l112_CC3 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 380 1700 0 0 {name=CC_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 380 1670 0 0 {name=l111_CC4 lab=ota}
-C {lab_pin.sym} 380 1730 0 0 {name=l112_CC4 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 440 1700 0 0 {name=CC_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 440 1670 0 0 {name=l111_CC5 lab=ota}
-C {lab_pin.sym} 440 1730 0 0 {name=l112_CC5 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 500 1700 0 0 {name=CC_6 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 1670 0 0 {name=l111_CC6 lab=ota}
-C {lab_pin.sym} 500 1730 0 0 {name=l112_CC6 lab=vdd}
-T {6 units, 8.1 pF, dominant pole} 140 1750 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 500 1700 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 1670 0 0 {name=l113 lab=xp}
-C {lab_pin.sym} 500 1730 0 0 {name=l114 lab=vss}
-T {wire load} 440 1750 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1700 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 0 {name=l115 lab=xn}
-C {lab_pin.sym} 800 1730 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 1700 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1100 1670 0 0 {name=l117 lab=sp}
-C {lab_pin.sym} 1100 1730 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1700 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1400 1670 0 0 {name=l119 lab=sn}
-C {lab_pin.sym} 1400 1730 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 1700 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1700 1670 0 0 {name=l121 lab=g1p}
-C {lab_pin.sym} 1700 1730 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1700 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 1670 0 0 {name=l123 lab=g1n}
-C {lab_pin.sym} 2000 1730 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 1700 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2300 1670 0 0 {name=l125 lab=g3p}
-C {lab_pin.sym} 2300 1730 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2000 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1970 0 0 {name=l127 lab=g3n}
-C {lab_pin.sym} 200 2030 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 2000 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 1970 0 0 {name=l129 lab=g4p}
-C {lab_pin.sym} 500 2030 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2000 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 1970 0 0 {name=l131 lab=g4n}
-C {lab_pin.sym} 800 2030 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 2000 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 1970 0 0 {name=l133 lab=s4p}
-C {lab_pin.sym} 1100 2030 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 2000 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1970 0 0 {name=l135 lab=s4n}
-C {lab_pin.sym} 1400 2030 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 2000 0 0 {name=CW13 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1700 1970 0 0 {name=l137 lab=inp}
-C {lab_pin.sym} 1700 2030 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2000 0 0 {name=CW14 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2000 1970 0 0 {name=l139 lab=inn}
-C {lab_pin.sym} 2000 2030 0 0 {name=l140 lab=vss}
+T {lna_core} -2700 -1120 0 0 0.6 0.6 {}
+T {C3, 5 units, 6.8 pF, 10x the M3 gate} -2400 -880 0 0 0.2 0.2 {}
+T {C3 corner 5 MHz} -1810 -685 0 0 0.2 0.2 {}
+T {C1, 4 units, 5.4 pF, 9x the M1 gate} -2400 -500 0 0 0.2 0.2 {}
+T {C1 corner 4.5 MHz} -1810 -445 0 0 0.2 0.2 {}
+T {3.5 mA, short L, low pin C} -1530 -840 0 0 0.2 0.2 {}
+T {5.7 mA, gm 57 mS} -1460 -525 0 0 0.2 0.2 {}
+T {2.2 mA, x near 0.27 V} -1270 -615 0 0 0.2 0.2 {}
+T {258 ohm, M2 current at ss_cold (DR1)} -1270 -960 0 0 0.2 0.2 {}
+T {1 unit, 1.36 pF} -1105 -680 0 0 0.2 0.2 {}
+T {710 k, corner 30x below C1} -1200 -405 0 0 0.2 0.2 {}
+T {0.27 mA at the same density
+long L keeps VGS under 0.55 V
+at ss_cold (DR2)} -840 -500 0 0 0.2 0.2 {}
+T {0.27 mA sink} -840 -285 0 0 0.2 0.2 {}
+T {430 ohm degeneration} -840 -150 0 0 0.2 0.2 {}
+T {0.86 pF phase lead, S11 at ss_hot (DR8)} -2110 -400 0 0 0.2 0.2 {}
+T {113 ohm, match with the halved gm4} -2450 -345 0 0 0.2 0.2 {}
+T {6 k, no DC, light diff load} -480 -450 0 0 0.2 0.2 {}
+T {C3, 5 units, 6.8 pF, 10x the M3 gate} 2400 -880 0 1 0.2 0.2 {}
+T {C3 corner 5 MHz} 1810 -685 0 1 0.2 0.2 {}
+T {C1, 4 units, 5.4 pF, 9x the M1 gate} 2400 -500 0 1 0.2 0.2 {}
+T {C1 corner 4.5 MHz} 1810 -445 0 1 0.2 0.2 {}
+T {3.5 mA, short L, low pin C} 1530 -840 0 1 0.2 0.2 {}
+T {5.7 mA, gm 57 mS} 1460 -525 0 1 0.2 0.2 {}
+T {2.2 mA, x near 0.27 V} 1270 -615 0 1 0.2 0.2 {}
+T {258 ohm, M2 current at ss_cold (DR1)} 1270 -960 0 1 0.2 0.2 {}
+T {1 unit, 1.36 pF} 1105 -680 0 1 0.2 0.2 {}
+T {710 k, corner 30x below C1} 1200 -405 0 1 0.2 0.2 {}
+T {0.27 mA at the same density
+long L keeps VGS under 0.55 V
+at ss_cold (DR2)} 840 -500 0 1 0.2 0.2 {}
+T {0.27 mA sink} 840 -285 0 1 0.2 0.2 {}
+T {430 ohm degeneration} 840 -150 0 1 0.2 0.2 {}
+T {0.86 pF phase lead, S11 at ss_hot (DR8)} 2110 -400 0 1 0.2 0.2 {}
+T {113 ohm, match with the halved gm4} 2450 -345 0 1 0.2 0.2 {}
+T {6 k, no DC, light diff load} 480 -450 0 1 0.2 0.2 {}
+T {0.5 pF, RC/2 x Ccm = 1.5 ns (DR5)} -250 -300 0 0 0.2 0.2 {}
+T {weak inversion pair} -55 -770 0 0 0.2 0.2 {}
+T {degeneration,
+sets loop crossing} -170 -550 0 0 0.2 0.2 {}
+T {2 uA tail} 80 -500 0 0 0.2 0.2 {}
+T {mirror near M3 density} -60 -905 0 0 0.2 0.2 {}
+T {6 units, 8.1 pF, dominant pole} 340 -780 0 0 0.2 0.2 {}
+N -2700 -1000 -1540 -1000 {lab=vdd}
+N -1540 -1000 -1280 -1000 {lab=vdd}
+N -1280 -1000 -980 -1000 {lab=vdd}
+N -980 -1000 -180 -1000 {lab=vdd}
+N -180 -1000 180 -1000 {lab=vdd}
+N 180 -1000 340 -1000 {lab=vdd}
+N 340 -1000 455 -1000 {lab=vdd}
+N 455 -1000 570 -1000 {lab=vdd}
+N 570 -1000 685 -1000 {lab=vdd}
+N 685 -1000 800 -1000 {lab=vdd}
+N 800 -1000 915 -1000 {lab=vdd}
+N 915 -1000 980 -1000 {lab=vdd}
+N 980 -1000 1280 -1000 {lab=vdd}
+N 1280 -1000 1540 -1000 {lab=vdd}
+N -2700 0 -1540 0 {lab=vss}
+N -1540 0 -980 0 {lab=vss}
+N -980 0 -260 0 {lab=vss}
+N -260 0 0 0 {lab=vss}
+N 0 0 980 0 {lab=vss}
+N 980 0 1540 0 {lab=vss}
+N -2700 -640 -2500 -640 {lab=inp}
+N -2500 -820 -2500 -640 {lab=inp}
+N -2500 -640 -2500 -580 {lab=inp}
+N -2500 -580 -2500 -420 {lab=inp}
+N -2500 -820 -2400 -820 {lab=inp}
+N -2400 -820 -2280 -820 {lab=inp}
+N -2280 -820 -2160 -820 {lab=inp}
+N -2160 -820 -2040 -820 {lab=inp}
+N -2040 -820 -1920 -820 {lab=inp}
+N -2400 -760 -2280 -760 {lab=g3p}
+N -2280 -760 -2160 -760 {lab=g3p}
+N -2160 -760 -2040 -760 {lab=g3p}
+N -2040 -760 -1920 -760 {lab=g3p}
+N -1920 -760 -1700 -760 {lab=g3p}
+N -1700 -760 -1580 -760 {lab=g3p}
+N -2500 -580 -2400 -580 {lab=inp}
+N -2400 -580 -2280 -580 {lab=inp}
+N -2280 -580 -2160 -580 {lab=inp}
+N -2160 -580 -2040 -580 {lab=inp}
+N -2400 -520 -2280 -520 {lab=g1p}
+N -2280 -520 -2160 -520 {lab=g1p}
+N -2160 -520 -2040 -520 {lab=g1p}
+N -2040 -520 -1700 -520 {lab=g1p}
+N -1700 -520 -1580 -520 {lab=g1p}
+N -2500 -420 -2340 -420 {lab=inp}
+N -2340 -420 -2200 -420 {lab=inp}
+N -2340 -360 -2200 -360 {lab=s4p}
+N -2200 -360 -1200 -360 {lab=s4p}
+N -1200 -360 -980 -360 {lab=s4p}
+N -1540 -760 -1540 -790 {lab=vdd}
+N -1540 -790 -1540 -1000 {lab=vdd}
+N -1540 -730 -1540 -640 {lab=xp}
+N -1540 -640 -1540 -550 {lab=xp}
+N -1540 -520 -1540 -490 {lab=vss}
+N -1540 -490 -1540 0 {lab=vss}
+N -1540 -640 -1400 -640 {lab=xp}
+N -1400 -640 -1280 -640 {lab=xp}
+N -1320 -670 -1340 -670 {lab=vb2}
+N -1280 -670 -1190 -670 {lab=vss}
+N -1280 -860 -1280 -1000 {lab=vdd}
+N -1280 -800 -1280 -750 {lab=sp}
+N -1280 -750 -1280 -700 {lab=sp}
+N -1280 -750 -1120 -750 {lab=sp}
+N -1120 -750 -800 -750 {lab=sp}
+N -800 -750 -600 -750 {lab=sp}
+N -600 -750 -600 -470 {lab=sp}
+N -600 -410 -600 -380 {lab=cm}
+N -1120 -690 -1120 -480 {lab=g4p}
+N -1120 -480 -1080 -480 {lab=g4p}
+N -1080 -480 -1020 -480 {lab=g4p}
+N -980 -510 -980 -1000 {lab=vdd}
+N -980 -480 -890 -480 {lab=vss}
+N -980 -450 -980 -360 {lab=s4p}
+N -980 -360 -980 -310 {lab=s4p}
+N -1020 -280 -1040 -280 {lab=vb5}
+N -980 -280 -890 -280 {lab=vss}
+N -980 -250 -980 -210 {lab=r5p}
+N -980 -210 -980 -170 {lab=r5p}
+N -980 -110 -980 0 {lab=vss}
+N -180 -860 -180 -890 {lab=vdd}
+N -180 -890 -180 -1000 {lab=vdd}
+N 180 -860 180 -890 {lab=vdd}
+N 180 -890 180 -1000 {lab=vdd}
+N -140 -860 140 -860 {lab=om}
+N -180 -830 -180 -800 {lab=om}
+N -180 -800 -180 -750 {lab=om}
+N -180 -800 -140 -800 {lab=om}
+N -140 -800 -140 -860 {lab=om}
+N 180 -830 180 -800 {lab=ota}
+N 180 -800 180 -750 {lab=ota}
+N 180 -800 240 -800 {lab=ota}
+N 240 -800 340 -800 {lab=ota}
+N 340 -800 455 -800 {lab=ota}
+N 455 -800 570 -800 {lab=ota}
+N 570 -800 685 -800 {lab=ota}
+N 685 -800 800 -800 {lab=ota}
+N 800 -800 915 -800 {lab=ota}
+N 340 -860 340 -1000 {lab=vdd}
+N 455 -860 455 -1000 {lab=vdd}
+N 570 -860 570 -1000 {lab=vdd}
+N 685 -860 685 -1000 {lab=vdd}
+N 800 -860 800 -1000 {lab=vdd}
+N 915 -860 915 -1000 {lab=vdd}
+N -260 -720 -220 -720 {lab=cm}
+N -180 -720 -90 -720 {lab=vss}
+N 220 -720 240 -720 {lab=vcm}
+N 180 -720 90 -720 {lab=vss}
+N -180 -690 -180 -670 {lab=sa}
+N -180 -670 -180 -650 {lab=sa}
+N 180 -690 180 -670 {lab=sb}
+N 180 -670 180 -650 {lab=sb}
+N -180 -590 -180 -560 {lab=tail}
+N -180 -560 0 -560 {lab=tail}
+N 0 -560 180 -560 {lab=tail}
+N 180 -560 180 -590 {lab=tail}
+N 0 -520 0 -560 {lab=tail}
+N 0 -490 0 -460 {lab=vss}
+N 0 -460 0 0 {lab=vss}
+N -40 -490 -60 -490 {lab=vbt}
+N -600 -380 -380 -380 {lab=cm}
+N -380 -380 -260 -380 {lab=cm}
+N -260 -380 600 -380 {lab=cm}
+N -260 -380 -260 -720 {lab=cm}
+N -260 -320 -260 0 {lab=vss}
+N 2700 -640 2500 -640 {lab=inn}
+N 2500 -820 2500 -640 {lab=inn}
+N 2500 -640 2500 -580 {lab=inn}
+N 2500 -580 2500 -420 {lab=inn}
+N 2500 -820 2400 -820 {lab=inn}
+N 2400 -820 2280 -820 {lab=inn}
+N 2280 -820 2160 -820 {lab=inn}
+N 2160 -820 2040 -820 {lab=inn}
+N 2040 -820 1920 -820 {lab=inn}
+N 2400 -760 2280 -760 {lab=g3n}
+N 2280 -760 2160 -760 {lab=g3n}
+N 2160 -760 2040 -760 {lab=g3n}
+N 2040 -760 1920 -760 {lab=g3n}
+N 1920 -760 1700 -760 {lab=g3n}
+N 1700 -760 1580 -760 {lab=g3n}
+N 2500 -580 2400 -580 {lab=inn}
+N 2400 -580 2280 -580 {lab=inn}
+N 2280 -580 2160 -580 {lab=inn}
+N 2160 -580 2040 -580 {lab=inn}
+N 2400 -520 2280 -520 {lab=g1n}
+N 2280 -520 2160 -520 {lab=g1n}
+N 2160 -520 2040 -520 {lab=g1n}
+N 2040 -520 1700 -520 {lab=g1n}
+N 1700 -520 1580 -520 {lab=g1n}
+N 2500 -420 2340 -420 {lab=inn}
+N 2340 -420 2200 -420 {lab=inn}
+N 2340 -360 2200 -360 {lab=s4n}
+N 2200 -360 1200 -360 {lab=s4n}
+N 1200 -360 980 -360 {lab=s4n}
+N 1540 -760 1540 -790 {lab=vdd}
+N 1540 -790 1540 -1000 {lab=vdd}
+N 1540 -730 1540 -640 {lab=xn}
+N 1540 -640 1540 -550 {lab=xn}
+N 1540 -520 1540 -490 {lab=vss}
+N 1540 -490 1540 0 {lab=vss}
+N 1540 -640 1400 -640 {lab=xn}
+N 1400 -640 1280 -640 {lab=xn}
+N 1320 -670 1340 -670 {lab=vb2}
+N 1280 -670 1190 -670 {lab=vss}
+N 1280 -860 1280 -1000 {lab=vdd}
+N 1280 -800 1280 -750 {lab=sn}
+N 1280 -750 1280 -700 {lab=sn}
+N 1280 -750 1120 -750 {lab=sn}
+N 1120 -750 800 -750 {lab=sn}
+N 800 -750 600 -750 {lab=sn}
+N 600 -750 600 -470 {lab=sn}
+N 600 -410 600 -380 {lab=cm}
+N 1120 -690 1120 -480 {lab=g4n}
+N 1120 -480 1080 -480 {lab=g4n}
+N 1080 -480 1020 -480 {lab=g4n}
+N 980 -510 980 -1000 {lab=vdd}
+N 980 -480 890 -480 {lab=vss}
+N 980 -450 980 -360 {lab=s4n}
+N 980 -360 980 -310 {lab=s4n}
+N 1020 -280 1040 -280 {lab=vb5}
+N 980 -280 890 -280 {lab=vss}
+N 980 -250 980 -210 {lab=r5n}
+N 980 -210 980 -170 {lab=r5n}
+N 980 -110 980 0 {lab=vss}
+C {iopin.sym} -2700 -1000 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -2700 0 0 1 {name=p2 lab=vss}
+C {ipin.sym} -2700 -640 0 0 {name=p3 lab=inp}
+C {ipin.sym} -2700 -520 0 0 {name=p4 lab=inn}
+C {opin.sym} 2900 -560 0 0 {name=p5 lab=sp}
+C {opin.sym} 2900 -520 0 0 {name=p6 lab=sn}
+C {ipin.sym} -2700 -480 0 0 {name=p7 lab=vb1}
+C {ipin.sym} -2700 -440 0 0 {name=p8 lab=vb2}
+C {ipin.sym} -2700 -400 0 0 {name=p9 lab=vb4}
+C {ipin.sym} -2700 -360 0 0 {name=p10 lab=vb5}
+C {ipin.sym} -2700 -320 0 0 {name=p11 lab=vbt}
+C {ipin.sym} -2700 -280 0 0 {name=p12 lab=vcm}
+C {sg13g2_pr/cap_cmim.sym} -2400 -550 0 0 {name=C1P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2280 -550 0 0 {name=C1P_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2160 -550 0 0 {name=C1P_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2040 -550 0 0 {name=C1P_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -1700 -490 2 0 {name=R1P w=0.5u l=1.94u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -2400 -790 0 0 {name=C3P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2280 -790 0 0 {name=C3P_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2160 -790 0 0 {name=C3P_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2040 -790 0 0 {name=C3P_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1920 -790 0 0 {name=C3P_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -1700 -730 2 0 {name=R3P w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1560 -520 0 0 {name=M1P l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 -670 0 0 {name=M2P l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -760 0 0 {name=M3P l=0.13u w=150u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -1280 -830 0 0 {name=RDP w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -440 0 0 {name=RCP w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -1120 -720 0 0 {name=C4P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -1080 -450 2 0 {name=R4P w=0.5u l=240u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -480 0 0 {name=M4P l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -2340 -390 2 0 {name=R2P w=2u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -2200 -390 0 0 {name=C2P model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -280 0 0 {name=M5P l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -980 -140 0 0 {name=R5P w=1u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2400 -550 0 1 {name=C1N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2280 -550 0 1 {name=C1N_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 -550 0 1 {name=C1N_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2040 -550 0 1 {name=C1N_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1700 -490 2 1 {name=R1N w=0.5u l=1.94u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2400 -790 0 1 {name=C3N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2280 -790 0 1 {name=C3N_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 -790 0 1 {name=C3N_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2040 -790 0 1 {name=C3N_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1920 -790 0 1 {name=C3N_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1700 -730 2 1 {name=R3N w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -520 0 1 {name=M1N l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -670 0 1 {name=M2N l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -760 0 1 {name=M3N l=0.13u w=150u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1280 -830 0 1 {name=RDN w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -440 0 1 {name=RCN w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1120 -720 0 1 {name=C4N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1080 -450 2 1 {name=R4N w=0.5u l=240u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -480 0 1 {name=M4N l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2340 -390 2 1 {name=R2N w=2u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2200 -390 0 1 {name=C2N model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -280 0 1 {name=M5N l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 980 -140 0 1 {name=R5N w=1u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -260 -350 0 0 {name=CCM model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -720 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -720 0 1 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -180 -620 0 0 {name=RSA w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 180 -620 0 1 {name=RSB w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -490 0 0 {name=MT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -860 0 1 {name=MPA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -860 0 0 {name=MPB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 -830 2 0 {name=CC_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 455 -830 2 0 {name=CC_2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 570 -830 2 0 {name=CC_3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 685 -830 2 0 {name=CC_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -830 2 0 {name=CC_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 915 -830 2 0 {name=CC_6 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_wire.sym} -1700 -760 0 0 {name=l1 lab=g3p}
+C {lab_pin.sym} -1700 -700 0 1 {name=l2 lab=ota}
+C {lab_wire.sym} -1700 -520 0 0 {name=l3 lab=g1p}
+C {lab_pin.sym} -1700 -460 0 1 {name=l4 lab=vb1}
+C {lab_wire.sym} -1400 -640 0 0 {name=l5 lab=xp}
+C {lab_pin.sym} -1340 -670 0 0 {name=l6 lab=vb2}
+C {lab_pin.sym} -1190 -670 0 1 {name=l7 lab=vss}
+C {lab_wire.sym} -800 -750 0 0 {name=l8 lab=sp}
+C {lab_wire.sym} -1080 -480 0 0 {name=l9 lab=g4p}
+C {lab_pin.sym} -1080 -420 0 1 {name=l10 lab=vb4}
+C {lab_pin.sym} -890 -480 0 1 {name=l11 lab=vss}
+C {lab_wire.sym} -1200 -360 0 0 {name=l12 lab=s4p}
+C {lab_pin.sym} -1040 -280 0 0 {name=l13 lab=vb5}
+C {lab_pin.sym} -890 -280 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} -980 -210 0 1 {name=l15 lab=r5p}
+C {lab_wire.sym} 1700 -760 0 1 {name=l21 lab=g3n}
+C {lab_pin.sym} 1700 -700 0 0 {name=l22 lab=ota}
+C {lab_wire.sym} 1700 -520 0 1 {name=l23 lab=g1n}
+C {lab_pin.sym} 1700 -460 0 0 {name=l24 lab=vb1}
+C {lab_wire.sym} 1400 -640 0 1 {name=l25 lab=xn}
+C {lab_pin.sym} 1340 -670 0 1 {name=l26 lab=vb2}
+C {lab_pin.sym} 1190 -670 0 0 {name=l27 lab=vss}
+C {lab_wire.sym} 800 -750 0 1 {name=l28 lab=sn}
+C {lab_wire.sym} 1080 -480 0 1 {name=l29 lab=g4n}
+C {lab_pin.sym} 1080 -420 0 0 {name=l30 lab=vb4}
+C {lab_pin.sym} 890 -480 0 0 {name=l31 lab=vss}
+C {lab_wire.sym} 1200 -360 0 1 {name=l32 lab=s4n}
+C {lab_pin.sym} 1040 -280 0 1 {name=l33 lab=vb5}
+C {lab_pin.sym} 890 -280 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 980 -210 0 0 {name=l35 lab=r5n}
+C {lab_pin.sym} 2700 -640 0 1 {name=l36 lab=inn}
+C {lab_wire.sym} -140 -800 0 0 {name=l41 lab=om}
+C {lab_wire.sym} 240 -800 0 0 {name=l42 lab=ota}
+C {lab_pin.sym} -180 -670 0 0 {name=l43 lab=sa}
+C {lab_pin.sym} 180 -670 0 1 {name=l44 lab=sb}
+C {lab_wire.sym} 0 -560 0 0 {name=l45 lab=tail}
+C {lab_pin.sym} -60 -490 0 0 {name=l46 lab=vbt}
+C {lab_pin.sym} 240 -720 0 1 {name=l47 lab=vcm}
+C {lab_pin.sym} -90 -720 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 90 -720 0 0 {name=l49 lab=vss}
+C {lab_wire.sym} -380 -380 0 0 {name=l50 lab=cm}
