@@ -62,12 +62,14 @@ N 800 -1000 915 -1000 {lab=vdd}
 N 915 -1000 980 -1000 {lab=vdd}
 N 980 -1000 1280 -1000 {lab=vdd}
 N 1280 -1000 1540 -1000 {lab=vdd}
+N 1540 -1000 1660 -1000 {lab=vdd}
 N -2700 0 -1540 0 {lab=vss}
 N -1540 0 -980 0 {lab=vss}
 N -980 0 -260 0 {lab=vss}
 N -260 0 0 0 {lab=vss}
 N 0 0 980 0 {lab=vss}
 N 980 0 1540 0 {lab=vss}
+N 1540 0 1660 0 {lab=vss}
 N -2700 -640 -2500 -640 {lab=inp}
 N -2500 -820 -2500 -640 {lab=inp}
 N -2500 -640 -2500 -580 {lab=inp}
@@ -82,7 +84,8 @@ N -2280 -760 -2160 -760 {lab=g3p}
 N -2160 -760 -2040 -760 {lab=g3p}
 N -2040 -760 -1920 -760 {lab=g3p}
 N -1920 -760 -1700 -760 {lab=g3p}
-N -1700 -760 -1580 -760 {lab=g3p}
+N -1700 -760 -1620 -760 {lab=g3p}
+N -1620 -760 -1580 -760 {lab=g3p}
 N -2500 -580 -2400 -580 {lab=inp}
 N -2400 -580 -2280 -580 {lab=inp}
 N -2280 -580 -2160 -580 {lab=inp}
@@ -91,7 +94,8 @@ N -2400 -520 -2280 -520 {lab=g1p}
 N -2280 -520 -2160 -520 {lab=g1p}
 N -2160 -520 -2040 -520 {lab=g1p}
 N -2040 -520 -1700 -520 {lab=g1p}
-N -1700 -520 -1580 -520 {lab=g1p}
+N -1700 -520 -1620 -520 {lab=g1p}
+N -1620 -520 -1580 -520 {lab=g1p}
 N -2500 -420 -2340 -420 {lab=inp}
 N -2340 -420 -2200 -420 {lab=inp}
 N -2340 -360 -2200 -360 {lab=s4p}
@@ -117,7 +121,8 @@ N -600 -750 -600 -470 {lab=sp}
 N -600 -410 -600 -380 {lab=cm}
 N -1120 -690 -1120 -480 {lab=g4p}
 N -1120 -480 -1080 -480 {lab=g4p}
-N -1080 -480 -1020 -480 {lab=g4p}
+N -1080 -480 -1040 -480 {lab=g4p}
+N -1040 -480 -1020 -480 {lab=g4p}
 N -980 -510 -980 -1000 {lab=vdd}
 N -980 -480 -890 -480 {lab=vss}
 N -980 -450 -980 -360 {lab=s4p}
@@ -186,7 +191,8 @@ N 2280 -760 2160 -760 {lab=g3n}
 N 2160 -760 2040 -760 {lab=g3n}
 N 2040 -760 1920 -760 {lab=g3n}
 N 1920 -760 1700 -760 {lab=g3n}
-N 1700 -760 1580 -760 {lab=g3n}
+N 1700 -760 1620 -760 {lab=g3n}
+N 1620 -760 1580 -760 {lab=g3n}
 N 2500 -580 2400 -580 {lab=inn}
 N 2400 -580 2280 -580 {lab=inn}
 N 2280 -580 2160 -580 {lab=inn}
@@ -195,7 +201,8 @@ N 2400 -520 2280 -520 {lab=g1n}
 N 2280 -520 2160 -520 {lab=g1n}
 N 2160 -520 2040 -520 {lab=g1n}
 N 2040 -520 1700 -520 {lab=g1n}
-N 1700 -520 1580 -520 {lab=g1n}
+N 1700 -520 1620 -520 {lab=g1n}
+N 1620 -520 1580 -520 {lab=g1n}
 N 2500 -420 2340 -420 {lab=inn}
 N 2340 -420 2200 -420 {lab=inn}
 N 2340 -360 2200 -360 {lab=s4n}
@@ -221,7 +228,8 @@ N 600 -750 600 -470 {lab=sn}
 N 600 -410 600 -380 {lab=cm}
 N 1120 -690 1120 -480 {lab=g4n}
 N 1120 -480 1080 -480 {lab=g4n}
-N 1080 -480 1020 -480 {lab=g4n}
+N 1080 -480 1040 -480 {lab=g4n}
+N 1040 -480 1020 -480 {lab=g4n}
 N 980 -510 980 -1000 {lab=vdd}
 N 980 -480 890 -480 {lab=vss}
 N 980 -450 980 -360 {lab=s4n}
@@ -303,30 +311,30 @@ C {sg13g2_pr/cap_cmim.sym} 570 -830 2 0 {name=CC_3 model=cap_cmim w=30u l=30u m=
 C {sg13g2_pr/cap_cmim.sym} 685 -830 2 0 {name=CC_4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 800 -830 2 0 {name=CC_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 915 -830 2 0 {name=CC_6 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_wire.sym} -1700 -760 0 0 {name=l1 lab=g3p}
+C {lab_wire.sym} -1620 -760 0 0 {name=l1 lab=g3p}
 C {lab_pin.sym} -1700 -700 0 1 {name=l2 lab=ota}
-C {lab_wire.sym} -1700 -520 0 0 {name=l3 lab=g1p}
+C {lab_wire.sym} -1620 -520 0 0 {name=l3 lab=g1p}
 C {lab_pin.sym} -1700 -460 0 1 {name=l4 lab=vb1}
 C {lab_wire.sym} -1400 -640 0 0 {name=l5 lab=xp}
 C {lab_pin.sym} -1340 -670 0 0 {name=l6 lab=vb2}
 C {lab_pin.sym} -1190 -670 0 1 {name=l7 lab=vss}
 C {lab_wire.sym} -800 -750 0 0 {name=l8 lab=sp}
-C {lab_wire.sym} -1080 -480 0 0 {name=l9 lab=g4p}
+C {lab_wire.sym} -1040 -480 0 0 {name=l9 lab=g4p}
 C {lab_pin.sym} -1080 -420 0 1 {name=l10 lab=vb4}
 C {lab_pin.sym} -890 -480 0 1 {name=l11 lab=vss}
 C {lab_wire.sym} -1200 -360 0 0 {name=l12 lab=s4p}
 C {lab_pin.sym} -1040 -280 0 0 {name=l13 lab=vb5}
 C {lab_pin.sym} -890 -280 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -980 -210 0 1 {name=l15 lab=r5p}
-C {lab_wire.sym} 1700 -760 0 1 {name=l21 lab=g3n}
+C {lab_wire.sym} 1620 -760 0 1 {name=l21 lab=g3n}
 C {lab_pin.sym} 1700 -700 0 0 {name=l22 lab=ota}
-C {lab_wire.sym} 1700 -520 0 1 {name=l23 lab=g1n}
+C {lab_wire.sym} 1620 -520 0 1 {name=l23 lab=g1n}
 C {lab_pin.sym} 1700 -460 0 0 {name=l24 lab=vb1}
 C {lab_wire.sym} 1400 -640 0 1 {name=l25 lab=xn}
 C {lab_pin.sym} 1340 -670 0 1 {name=l26 lab=vb2}
 C {lab_pin.sym} 1190 -670 0 0 {name=l27 lab=vss}
 C {lab_wire.sym} 800 -750 0 1 {name=l28 lab=sn}
-C {lab_wire.sym} 1080 -480 0 1 {name=l29 lab=g4n}
+C {lab_wire.sym} 1040 -480 0 1 {name=l29 lab=g4n}
 C {lab_pin.sym} 1080 -420 0 0 {name=l30 lab=vb4}
 C {lab_pin.sym} 890 -480 0 0 {name=l31 lab=vss}
 C {lab_wire.sym} 1200 -360 0 1 {name=l32 lab=s4n}
@@ -334,6 +342,8 @@ C {lab_pin.sym} 1040 -280 0 1 {name=l33 lab=vb5}
 C {lab_pin.sym} 890 -280 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 980 -210 0 0 {name=l35 lab=r5n}
 C {lab_pin.sym} 2700 -640 0 1 {name=l36 lab=inn}
+C {lab_pin.sym} 1660 -1000 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1660 0 0 1 {name=l38 lab=vss}
 C {lab_wire.sym} -140 -800 0 0 {name=l41 lab=om}
 C {lab_wire.sym} 240 -800 0 0 {name=l42 lab=ota}
 C {lab_pin.sym} -180 -670 0 0 {name=l43 lab=sa}
