@@ -34,6 +34,10 @@ $(LAYOUT_GDS): layout/lna_core.tcl layout/resistor_layers.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
 	$(PYTHON_EXE) layout/resistor_layers.py $@
 
+# picture of the layout for the documents
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/png.py $(LAYOUT_GDS) doc/lna_core_layout.png
+
 # netlist each leaf schematic as a subcircuit
 build/%.spice: xschem/%.sch | build/.xschem
 	HOME=$(CURDIR)/build $(XSCHEM) -o build $<
