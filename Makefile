@@ -32,7 +32,7 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS): layout/lna_core.tcl layout/resistor_layers.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
-	$(PYTHON_EXE) layout/resistor_layers.py $@
+	$(PYTHON_EXE) layout/resistor_layers.py build/layout/lna_core_magic.gds $@
 
 # picture of the layout for the documents
 layout-png: $(LAYOUT_GDS)

@@ -138,9 +138,9 @@ proc ring_y {name} {
 proc band {name side} {
     set cy [par $name cy]
     if {$side > 0} {
-        return [list [expr {$cy + 0.3}] [expr {$cy + 0.8}]]
+        return [list [expr {$cy + 0.24}] [expr {$cy + 0.7}]]
     } elseif {$side < 0} {
-        return [list [expr {$cy - 0.8}] [expr {$cy - 0.3}]]
+        return [list [expr {$cy - 0.7}] [expr {$cy - 0.24}]]
     }
     return [list [expr {$cy - 0.3}] [expr {$cy + 0.3}]]
 }
@@ -241,6 +241,27 @@ proc side_x {s x} {
     return [expr {$s * $x}]
 }
 
+# Draw a fast MOS whose drain strap runs in band dband. Its drains and sources
+# are contacted over 60% of the finger and take their vias on opposite halves,
+# which cuts the coupling between neighbouring strips to less than half.
+proc fast_mos {kind name cx cy nf dband} {
+    # A leading + or - anchors the vias at the bottom or top of the finger.
+    if {$dband > 0} {
+        set drain_via -45
+        set source_via +45
+    } else {
+        set drain_via +45
+        set source_via -45
+    }
+    mos $kind $name $cx $cy 2 0.13 $nf diffcov 60 viadrn $drain_via viasrc $source_via
+    # Cover the via1 ends that stick out of the shortened contacts.
+    for {set k 0} {$k <= $nf} {incr k} {
+        set side [expr {$k % 2 == 0 ? $dband : -$dband}]
+        set x [strip $name $k]
+        metal 1 [expr {$x - 0.13}] [expr {$cy + $side * 0.55}] [expr {$x + 0.13}] [expr {$cy + $side * 0.77}]
+    }
+}
+
 # Input pair and cascodes, mirrored about x = 0; M1 and M3 are cross-quads.
 foreach {s p o} {-1 p n 1 n p} {
     set w68 [expr {68 * 0.51 + 1.18}]
@@ -248,11 +269,11 @@ foreach {s p o} {-1 p n 1 n p} {
     set w38 [expr {38 * 0.51 + 1.18}]
     set w37 [expr {37 * 0.51 + 1.18}]
     set w50 [expr {50 * 0.51 + 1.18}]
-    mos sg13_lv_nmos M1[string toupper $p]_a [expr {$s * ($channel + $w68 / 2.0)}] $yM1T 2 0.13 68
-    mos sg13_lv_nmos M1[string toupper $o]_b [expr {$s * ($channel + $w67 / 2.0)}] $yM1B 2 0.13 67
-    mos sg13_lv_pmos M3[string toupper $p]_a [expr {$s * ($channel + $w38 / 2.0)}] $yM3T 2 0.13 38
-    mos sg13_lv_pmos M3[string toupper $o]_b [expr {$s * ($channel + $w37 / 2.0)}] $yM3B 2 0.13 37
-    mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w50 / 2.0)}] $yM2 2 0.13 50
+    fast_mos sg13_lv_nmos M1[string toupper $p]_a [expr {$s * ($channel + $w68 / 2.0)}] $yM1T 68 1
+    fast_mos sg13_lv_nmos M1[string toupper $o]_b [expr {$s * ($channel + $w67 / 2.0)}] $yM1B 67 [expr {-$s}]
+    fast_mos sg13_lv_pmos M3[string toupper $p]_a [expr {$s * ($channel + $w38 / 2.0)}] $yM3T 38 1
+    fast_mos sg13_lv_pmos M3[string toupper $o]_b [expr {$s * ($channel + $w37 / 2.0)}] $yM3B 37 [expr {-$s}]
+    fast_mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w50 / 2.0)}] $yM2 50 -1
 }
 
 # Common-mode sense resistors, side by side in the channel
@@ -763,5 +784,5 @@ foreach {why boxes} [drc listall why] {
 file mkdir $out/mag
 cd $out/mag
 writeall force
-gds write $out/lna_core.gds
+gds write $out/lna_core_magic.gds
 quit -noprompt

@@ -13,9 +13,9 @@ NSD = (7, 0)
 HEAD_MARGIN_UM = 0.18
 
 
-def mend(path):
+def mend(source, target):
     layout = db.Layout()
-    layout.read(path)
+    layout.read(source)
     poly = layout.layer(*GATPOLY)
     salblock = layout.layer(*SALBLOCK)
     extblock = layout.layer(*EXTBLOCK)
@@ -33,9 +33,9 @@ def mend(path):
         if kind == "rhigh":
             cell.shapes(nsd).insert(block)
         mended += 1
-    layout.write(path)
-    print(f"resistor_layers: EXTBlock added to {mended} resistor cells of {path}")
+    layout.write(target)
+    print(f"resistor_layers: EXTBlock added to {mended} resistor cells, {target} written")
 
 
 if __name__ == "__main__":
-    mend(sys.argv[1])
+    mend(sys.argv[1], sys.argv[2])
