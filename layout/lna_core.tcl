@@ -1,6 +1,6 @@
 # lna_core layout
 
-set out [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
+set out [file normalize build/layout]
 
 # Drawing helpers
 
@@ -241,10 +241,10 @@ proc side_x {s x} {
     return [expr {$s * $x}]
 }
 
-# Draw a fast MOS whose drain strap runs in band dband. Its drains and sources
+# Draw an input-stage MOS whose drain strap runs in band dband. Its drains and sources
 # are contacted over 60% of the finger and take their vias on opposite halves,
 # which cuts the coupling between neighbouring strips to less than half.
-proc fast_mos {kind name cx cy nf dband} {
+proc offset_via_mos {kind name cx cy nf dband} {
     # A leading + or - anchors the vias at the bottom or top of the finger.
     if {$dband > 0} {
         set drain_via -45
@@ -269,11 +269,11 @@ foreach {s p o} {-1 p n 1 n p} {
     set w38 [expr {38 * 0.51 + 1.18}]
     set w37 [expr {37 * 0.51 + 1.18}]
     set w50 [expr {50 * 0.51 + 1.18}]
-    fast_mos sg13_lv_nmos M1[string toupper $p]_a [expr {$s * ($channel + $w68 / 2.0)}] $yM1T 68 1
-    fast_mos sg13_lv_nmos M1[string toupper $o]_b [expr {$s * ($channel + $w67 / 2.0)}] $yM1B 67 [expr {-$s}]
-    fast_mos sg13_lv_pmos M3[string toupper $p]_a [expr {$s * ($channel + $w38 / 2.0)}] $yM3T 38 1
-    fast_mos sg13_lv_pmos M3[string toupper $o]_b [expr {$s * ($channel + $w37 / 2.0)}] $yM3B 37 [expr {-$s}]
-    fast_mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w50 / 2.0)}] $yM2 50 -1
+    offset_via_mos sg13_lv_nmos M1[string toupper $p]_a [expr {$s * ($channel + $w68 / 2.0)}] $yM1T 68 1
+    offset_via_mos sg13_lv_nmos M1[string toupper $o]_b [expr {$s * ($channel + $w67 / 2.0)}] $yM1B 67 [expr {-$s}]
+    offset_via_mos sg13_lv_pmos M3[string toupper $p]_a [expr {$s * ($channel + $w38 / 2.0)}] $yM3T 38 1
+    offset_via_mos sg13_lv_pmos M3[string toupper $o]_b [expr {$s * ($channel + $w37 / 2.0)}] $yM3B 37 [expr {-$s}]
+    offset_via_mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w50 / 2.0)}] $yM2 50 -1
 }
 
 # Common-mode sense resistors, side by side in the channel
@@ -418,7 +418,7 @@ proc tiny_stubs {name} {
     metal 1 [expr {$x - 0.13}] [expr {$y - 0.7}] [expr {$x + 0.13}] [expr {$y - 0.29}]
 }
 
-# mirror row, its well and tap
+# Draw the mirror row, its well and tap.
 set yTap [expr {$yMirror - 1.6}]
 rect nwell -6.2 [expr {$yTap - 0.5}] 6.2 [expr {$yMirror + 1.7}]
 rect nsubdiff -5.9 [expr {$yTap - 0.15}] 5.9 [expr {$yTap + 0.15}]
@@ -736,7 +736,7 @@ foreach p {P N} {
 
     # inp: every top plate of the side columns
     join_caps 6 C2$p C1${p}_1
-    join_caps 6 C1${p}_1 C1${p}_3 8.0
+    join_caps 6 C1${p}_1 C1${p}_3 2.0
     foreach {a b} [list C1${p}_2 C1${p}_3 C1${p}_2 C3${p}_1 C1${p}_3 C1${p}_4 C3${p}_1 C1${p}_4 \
             C3${p}_1 C3${p}_2 C1${p}_4 C3${p}_3 C3${p}_2 C3${p}_3 C3${p}_2 C3${p}_4 \
             C3${p}_3 C3${p}_5 C3${p}_4 C3${p}_5] {
@@ -776,11 +776,12 @@ pin cm 4 -0.6 [expr {$y_cm + 5.0}]
 select top cell
 drc check
 drc catchup
-puts "drc errors: [drc count total]"
+set errors 0
 foreach {why boxes} [drc listall why] {
     puts "drc: $why ([llength $boxes]) [lrange $boxes 0 2]"
-    if {[info exists env(DRC_DUMP)]} {foreach b $boxes {puts "box: $why :: $b"}}
+    incr errors [llength $boxes]
 }
+puts "lna_core: $errors errors in Magic's DRC, writing $out/lna_core_magic.gds"
 file mkdir $out/mag
 cd $out/mag
 writeall force
