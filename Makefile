@@ -7,11 +7,11 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check test signoff crossings clean layout layout-png
+.PHONY: all netlists check test signoff crossings clean layout layout-png extraction
 
 # run the main benches at typical and show signoff's tables
 # A missed row makes signoff sim exit 1, so both benches run before the status is returned.
-all: netlists
+all: netlists extraction
 	@status=0; \
 	for bench in tran ac; do \
 	  signoff sim signoff/rampart.toml $$bench --corner tt || status=1; \
@@ -34,6 +34,15 @@ $(LAYOUT_GDS): layout/lna_core.tcl layout/resistor_layers.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null
 	$(PYTHON_EXE) layout/resistor_layers.py build/layout/lna_core_magic.gds $@
 
+# extraction of the drawn core with each transistor's fingers merged
+EXTRACTED := build/extracted/lna_core_merged.spice
+
+extraction: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT_GDS) build/lna_core.spice layout/merge_fingers.py
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
+
 # picture of the layout for the documents
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/png.py $(LAYOUT_GDS) doc/lna_core_layout.png
@@ -49,7 +58,7 @@ build/.xschem:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists extraction
 	@echo "open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -62,7 +71,7 @@ check: test signoff
 # run the block benches, loops and start-up once at every crossing, outside CI
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_hot ff_bcs_hot tt_high_hot
 CROSSING_BENCHES := core ladder follower bias loops startup
-crossings: netlists
+crossings: netlists extraction
 	@mkdir -p build
 	@status=0; \
 	for corner in $(CROSSINGS); do \
