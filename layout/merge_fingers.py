@@ -53,6 +53,12 @@ def merge(text):
     pair of source and drain nets, in either order. Junction areas and
     perimeters are summed on the side of the net they belong to, so the
     kit's model takes them as given and does not recompute them for ng.
+
+    Every merged device gets pre_layout=1. With pre_layout=0 the kit's
+    multi-finger model drops the gate overlap and fringe that Magic does not
+    extract: M1 (135 fingers, tt) then shows 207 fF of gate capacitance
+    against 314 fF for Magic's own finger-by-finger devices, and 303 fF with
+    pre_layout=1.
     """
     out, groups, order = [], {}, []
     for line in joined_lines(text):
@@ -75,6 +81,7 @@ def merge(text):
                 group[side] += value(params.get(near, "0"))
                 group[other] += value(params.get(far, "0"))
             group["extra"].update({k: v for k, v in params.items() if k not in ("w", "l", "ng", "ad", "as", "pd", "ps", "m")})
+            group["extra"]["pre_layout"] = "1"
             if value(params.get("m", "1")) != 1:
                 raise NetlistError(f"{fields[0]}: m is not 1")
         else:

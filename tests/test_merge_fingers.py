@@ -16,7 +16,7 @@ def test_parallel_fingers_become_one_device():
     text, count = merge(CASE.read_text())
     assert count == 2
     merged = [line for line in text.splitlines() if line.startswith("XM") and " d g s b " in line][0]
-    assert "w=6u" in merged and "ng=3" in merged
+    assert "w=6u" in merged and "ng=3" in merged and "pre_layout=1" in merged
     # the flipped finger's source area belongs to d, its drain area to s
     assert "ad=1.06e-12" in merged and "as=9.8e-13" in merged
 
