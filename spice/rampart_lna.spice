@@ -13,17 +13,22 @@ xladderp vss sp tapp sel0 sel1 sel2 sel3 sel4 lna_ladder
 xladdern vss sn tapn sel0 sel1 sel2 sel3 sel4 lna_ladder
 
 * output followers
-xfollowerp vdd vss tapp outp vbf vbs lna_follower
-xfollowern vdd vss tapn outn vbf vbs lna_follower
+* Each sink M7 is driven from the other side's follower gate, so the pair
+* works push-pull on the differential signal.
+xfollowerp vdd vss tapp outp vbf vbs gatep gaten lna_follower
+xfollowern vdd vss tapn outn vbf vbs gaten gatep lna_follower
 
 * routes between the blocks
 * The stage output runs about 150 um from the core to CL, so it gets more
 * than the short tap and output stubs. The cells carry their own wiring.
+* The gate crossings run under the followers, across the axis.
 xwsp sp vss cparasitic c=15f
 xwsn sn vss cparasitic c=15f
 xwtapp tapp vss cparasitic c=10f
 xwtapn tapn vss cparasitic c=10f
 xwoutp outp vss cparasitic c=10f
 xwoutn outn vss cparasitic c=10f
+xwgatep gatep vss cparasitic c=10f
+xwgaten gaten vss cparasitic c=10f
 
 .ends rampart_lna

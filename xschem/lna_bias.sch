@@ -129,7 +129,7 @@ C {lab_pin.sym} 1380 800 0 0 {name=l70 lab=vp}
 C {lab_pin.sym} 1420 830 0 1 {name=l71 lab=vbs}
 C {lab_pin.sym} 1420 800 0 1 {name=l72 lab=vdd}
 T {50 uA} 1340 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=MNS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=MNS l=0.13u w=1.375u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 770 0 1 {name=l73 lab=vbs}
 C {lab_pin.sym} 1680 800 0 0 {name=l74 lab=vbs}
 C {lab_pin.sym} 1720 830 0 1 {name=l75 lab=vss}
