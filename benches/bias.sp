@@ -6,23 +6,26 @@ iiref vdd iref dc 100u
 xdut vdd 0 iref vb1 vb2 vb4 vb5 vbt vcm vbf vbs lna_bias
 
 * core gate resistors and their gate capacitors
-xr1p vb1 g1p 0 rhigh w=0.5u l=2.3u
-xr1n vb1 g1n 0 rhigh w=0.5u l=2.3u
-c1p g1p 0 5p
-c1n g1n 0 5p
+xr1p vb1 g1p 0 rhigh w=0.5u l=1.94u
+xr1n vb1 g1n 0 rhigh w=0.5u l=1.94u
+c1p g1p 0 5.4p
+c1n g1n 0 5.4p
 c2 vb2 0 0.3p
 xr4p vb4 g4p 0 rhigh w=0.5u l=240u
 xr4n vb4 g4n 0 rhigh w=0.5u l=240u
-c4p g4p 0 1.5p
-c4n g4n 0 1.5p
+c4p g4p 0 1.36p
+c4n g4n 0 1.36p
 c5 vb5 0 0.8p
 ct vbt 0 5f
 ccm vcm 0 5f
 cf vbf 0 1p
 
-* follower sinks, 26 unit fingers from their own supply
-vload vload 0 {vdd}
-xsink vload vbs 0 0 sg13_lv_nmos w=52u l=0.5u ng=26
+* follower sinks through their gate resistors, drains at the output level
+vload vload 0 0.45
+xr7p vbs g7p 0 rhigh w=0.5u l=22u
+xr7n vbs g7n 0 rhigh w=0.5u l=22u
+xsinkp vload g7p 0 0 sg13_lv_nmos w=22u l=0.13u ng=16
+xsinkn vload g7n 0 0 sg13_lv_nmos w=22u l=0.13u ng=16
 
 .control
 set num_threads=1
@@ -36,7 +39,7 @@ let vcm = v(vcm)
 let vbf = v(vbf)
 let vbs = v(vbs)
 let idd = -i(vdd) * 1000
-let isink = -i(vload) * 1000
+let isink = -i(vload) * 1000 / 2
 echo "bias_vb1_v = $&vb1"
 echo "bias_vb2_v = $&vb2"
 echo "bias_vb4_v = $&vb4"

@@ -77,10 +77,27 @@ C {lab_pin.sym} 780 500 0 0 {name=l38 lab=vb2}
 C {lab_pin.sym} 820 530 0 1 {name=l39 lab=x2}
 C {lab_pin.sym} 820 500 0 1 {name=l40 lab=vss}
 T {M2 replica, 1/44} 740 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RX w=1u l=20.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 470 0 0 {name=l41 lab=x2}
-C {lab_pin.sym} 1100 530 0 0 {name=l42 lab=vss}
-T {x at 0.27 V} 1040 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MX1 l=0.13u w=1.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 470 0 1 {name=l41 lab=x2}
+C {lab_pin.sym} 1080 500 0 0 {name=l42 lab=vb2}
+C {lab_pin.sym} 1120 530 0 1 {name=l100 lab=xa}
+C {lab_pin.sym} 1120 500 0 1 {name=l101 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1400 0 0 {name=MX2 l=0.13u w=1.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1370 0 1 {name=l102 lab=xa}
+C {lab_pin.sym} 1080 1400 0 0 {name=l103 lab=vb2}
+C {lab_pin.sym} 1120 1430 0 1 {name=l104 lab=xb}
+C {lab_pin.sym} 1120 1400 0 1 {name=l105 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=MX3 l=0.13u w=1.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1370 0 1 {name=l106 lab=xb}
+C {lab_pin.sym} 1380 1400 0 0 {name=l107 lab=vb2}
+C {lab_pin.sym} 1420 1430 0 1 {name=l108 lab=xc}
+C {lab_pin.sym} 1420 1400 0 1 {name=l109 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1400 0 0 {name=MX4 l=0.13u w=1.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1370 0 1 {name=l110 lab=xc}
+C {lab_pin.sym} 1680 1400 0 0 {name=l111 lab=vb2}
+C {lab_pin.sym} 1720 1430 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 1720 1400 0 1 {name=l113 lab=vss}
+T {triode stack, x tracks M2's overdrive} 1040 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MP4 l=0.5u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1380 500 0 0 {name=l44 lab=vp}
@@ -119,22 +136,51 @@ C {lab_pin.sym} 780 800 0 0 {name=l64 lab=vp}
 C {lab_pin.sym} 820 830 0 1 {name=l65 lab=vbf}
 C {lab_pin.sym} 820 800 0 1 {name=l66 lab=vdd}
 T {25 uA} 740 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 800 0 0 {name=RFB w=0.5u l=75.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 770 0 0 {name=l67 lab=vbf}
-C {lab_pin.sym} 1100 830 0 0 {name=l68 lab=vss}
-T {39 k, current and sheet corners cancel} 1040 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MPS l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MF l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 770 0 1 {name=l67 lab=vbf}
+C {lab_pin.sym} 1080 800 0 0 {name=l68 lab=vbf}
+C {lab_pin.sym} 1120 830 0 1 {name=l114 lab=t}
+C {lab_pin.sym} 1120 800 0 1 {name=l115 lab=t}
+T {M6 replica diode} 1040 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=MW l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 1980 1400 0 0 {name=l117 lab=vbs}
+C {lab_pin.sym} 2020 1430 0 1 {name=l118 lab=t}
+C {lab_pin.sym} 2020 1400 0 1 {name=l119 lab=t}
+T {t = vbs less a weak VGS} 1940 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1400 0 0 {name=MK l=2u w=25u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1370 0 1 {name=l120 lab=t}
+C {lab_pin.sym} 2280 1400 0 0 {name=l121 lab=iref}
+C {lab_pin.sym} 2320 1430 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 2320 1400 0 1 {name=l123 lab=vss}
+T {50 uA sink} 2240 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/isolbox.sym} 200 1400 0 0 {name=DT model=isolbox l=8u w=10u spiceprefix=X}
+C {lab_pin.sym} 200 1340 0 0 {name=l124 lab=t}
+C {lab_pin.sym} 200 1400 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 200 1460 0 0 {name=l126 lab=vss}
+T {encloses MF and MW} 140 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MPS l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1380 800 0 0 {name=l70 lab=vp}
 C {lab_pin.sym} 1420 830 0 1 {name=l71 lab=vbs}
 C {lab_pin.sym} 1420 800 0 1 {name=l72 lab=vdd}
-T {50 uA} 1340 850 0 0 0.15 0.15 {}
+T {75 uA} 1340 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1400 0 0 {name=MC l=0.13u w=5.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1370 0 1 {name=l127 lab=vbs}
+C {lab_pin.sym} 480 1400 0 0 {name=l128 lab=vbf}
+C {lab_pin.sym} 520 1430 0 1 {name=l129 lab=sn}
+C {lab_pin.sym} 520 1400 0 1 {name=l130 lab=sn}
+T {M6 replica over M7 replica} 440 1450 0 0 0.15 0.15 {}
+C {sg13g2_pr/isolbox.sym} 800 1400 0 0 {name=DC model=isolbox l=4u w=8u spiceprefix=X}
+C {lab_pin.sym} 800 1340 0 0 {name=l131 lab=sn}
+C {lab_pin.sym} 800 1400 0 0 {name=l132 lab=vdd}
+C {lab_pin.sym} 800 1460 0 0 {name=l133 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=MNS l=0.13u w=1.375u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 770 0 1 {name=l73 lab=vbs}
+C {lab_pin.sym} 1720 770 0 1 {name=l73 lab=sn}
 C {lab_pin.sym} 1680 800 0 0 {name=l74 lab=vbs}
 C {lab_pin.sym} 1720 830 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1720 800 0 1 {name=l76 lab=vss}
-T {follower sink unit} 1640 850 0 0 0.15 0.15 {}
+T {one M7 finger} 1640 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CD1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 0 {name=l77 lab=vb1}
 C {lab_pin.sym} 2000 830 0 0 {name=l78 lab=vss}
