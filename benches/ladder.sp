@@ -9,7 +9,7 @@ csrc in 0 250f
 * ladder, follower and wire load
 vpin in pin dc 0
 xdut 0 pin out sel0 sel1 sel2 sel3 sel4 lna_ladder
-cload out 0 60f
+cload out 0 80f
 iprobe 0 out dc 0 ac 0
 
 * gain select, one-hot

@@ -84,35 +84,41 @@ C {lab_pin.sym} 2240 -190 0 1 {name=l37 lab=t4}
 C {lab_pin.sym} 2240 -130 0 1 {name=l38 lab=vss}
 T {50 fF} 2270 -180 0 0 0.2 0.2 {}
 T {tap switches, gates at 0 or vdd} 600 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=M0 l=0.13u w=5.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 70 0 1 {name=l39 lab=t0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 0 {name=M0 l=0.13u w=4.65u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 70 0 1 {name=l39 lab=out}
 C {lab_pin.sym} 620 100 0 0 {name=l40 lab=sel0}
-C {lab_pin.sym} 660 130 0 1 {name=l41 lab=out}
+C {lab_pin.sym} 660 130 0 1 {name=l41 lab=t0}
 C {lab_pin.sym} 660 100 0 1 {name=l42 lab=vss}
 T {widest, though more width costs
 gain, as its junctions on t0 and
 out outweigh the lower resistance} 680 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 100 0 0 {name=M1 l=0.13u w=3.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 70 0 1 {name=l43 lab=t1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 100 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 70 0 1 {name=l43 lab=out}
 C {lab_pin.sym} 1020 100 0 0 {name=l44 lab=sel1}
-C {lab_pin.sym} 1060 130 0 1 {name=l45 lab=out}
+C {lab_pin.sym} 1060 130 0 1 {name=l45 lab=t1}
 C {lab_pin.sym} 1060 100 0 1 {name=l46 lab=vss}
 T {sets the tap 1 pole} 1080 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 100 0 0 {name=M2 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 70 0 1 {name=l47 lab=t2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 100 0 0 {name=M2 l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 70 0 1 {name=l47 lab=out}
 C {lab_pin.sym} 1420 100 0 0 {name=l48 lab=sel2}
-C {lab_pin.sym} 1460 130 0 1 {name=l49 lab=out}
+C {lab_pin.sym} 1460 130 0 1 {name=l49 lab=t2}
 C {lab_pin.sym} 1460 100 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 100 0 0 {name=M3 l=0.13u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 70 0 1 {name=l51 lab=t3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 100 0 0 {name=M3 l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 70 0 1 {name=l51 lab=out}
 C {lab_pin.sym} 1820 100 0 0 {name=l52 lab=sel3}
-C {lab_pin.sym} 1860 130 0 1 {name=l53 lab=out}
+C {lab_pin.sym} 1860 130 0 1 {name=l53 lab=u3}
 C {lab_pin.sym} 1860 100 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 100 0 0 {name=M4 l=0.13u w=1.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 70 0 1 {name=l55 lab=t4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 100 0 0 {name=M4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 70 0 1 {name=l55 lab=out}
 C {lab_pin.sym} 2220 100 0 0 {name=l56 lab=sel4}
-C {lab_pin.sym} 2260 130 0 1 {name=l57 lab=out}
+C {lab_pin.sym} 2260 130 0 1 {name=l57 lab=u4}
 C {lab_pin.sym} 2260 100 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/rppd.sym} 1840 240 0 0 {name=RS3 w=2u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1840 210 0 0 {name=l71 lab=t3}
+C {lab_pin.sym} 1840 270 0 0 {name=l72 lab=u3}
+C {sg13g2_pr/rppd.sym} 2240 240 0 0 {name=RS4 w=2u l=0.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 210 0 0 {name=l73 lab=t4}
+C {lab_pin.sym} 2240 270 0 0 {name=l74 lab=u4}
 T {Low taps have little source resistance. The on-resistance
 of M1 to M4 sets a pole with out that matches the loss
 sel0 takes when out loads sp directly.} 2280 130 0 0 0.2 0.2 {}
