@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from rampart.loopgain import phase_margin, tian_loop_gain
-from rampart.netlist import included_files, read_subcircuits, split_net, write_subcircuit
+from rampart.netlist import netlist_cells, read_subcircuits, split_net, write_subcircuit
 from rampart.tables import MeasurementError, read_table
 
 SETTINGS = range(5)
@@ -177,7 +177,7 @@ def main():
 
     try:
         # build the probed copies
-        cells = read_subcircuits(included_files(netlist.read_text(), netlist.parent))
+        cells = netlist_cells(netlist)
         if "lna_core" not in cells:
             raise MeasurementError(f"no lna_core among the cells of {netlist}")
         core, moved = probed_core(*cells["lna_core"])

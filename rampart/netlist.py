@@ -90,6 +90,16 @@ def included_files(text, base):
     return paths
 
 
+def netlist_cells(path):
+    """Subcircuits of a netlist and of the files that it includes.
+
+    A drawn cell's extraction is written into the netlist itself, and the
+    schematic cells are included from their own files.
+    """
+    path = Path(path)
+    return read_subcircuits([path] + included_files(path.read_text(), path.parent))
+
+
 def split_net(body, net, toward, new_net):
     """Move to new_net the `net` terminal of every element that also touches `toward`.
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from rampart.loops import deck, probed_core, probed_top
-from rampart.netlist import element_nodes, read_subcircuits, split_net
+from rampart.netlist import element_nodes, netlist_cells, read_subcircuits, split_net
 from rampart.tables import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -69,3 +69,19 @@ def test_deck_injects_in_antiphase_for_differential_mode():
     assert "  alter vtn acphase = 0" in common
     loop = deck("cm", "header.spice", "cells.spice", "probed.spice")
     assert "rsp srcp blkp 50" in loop and "vtc loop_ota ota dc 0 ac 0" in loop
+
+
+def test_cells_written_inline_and_included_are_both_read(tmp_path):
+    (tmp_path / "ladder.spice").write_text(".subckt lna_ladder vss in out\nR1 in out 1k\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text('.include "ladder.spice"\n.subckt lna_core vdd vss\nC1 vdd vss 1p\n.ends lna_core\n')
+    cells = netlist_cells(netlist)
+    assert sorted(cells) == ["lna_core", "lna_ladder"]
+    assert cells["lna_core"][0] == ["vdd", "vss"]
+
+
+def test_missing_include_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text('.include "absent.spice"\n')
+    with pytest.raises(OSError):
+        netlist_cells(netlist)
