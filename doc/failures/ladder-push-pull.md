@@ -4,13 +4,13 @@ With the push-pull follower and the ladder of the first cut (switches 5.15, 3.25
 
 The following runs of a copy of the steps deck show the step error at tt and ss_hot:
 
-| Ladder | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| First cut | 0.50 dB | 1.30 dB | |
-| M1 to M4 at 1.5 times | 0.81 dB | 0.60 dB | |
-| M1 to M4 at 2 times | 1.13 dB | 0.96 dB | |
-| M1 to M4 at 2 times, ideal 50 to 200 ohm in series | 0.49 dB | 0.79 dB | |
-| Present | 0.33 dB | 0.39 dB | 0.46 dB |
+| Ladder | tt | ss_hot |
+|---|---|---|
+| First cut | 0.50 dB | 1.30 dB |
+| M1 to M4 at 1.5 times | 0.81 dB | 0.60 dB |
+| M1 to M4 at 2 times | 1.13 dB | 0.96 dB |
+| M1 to M4 at 2 times, ideal 50 to 200 ohm in series | 0.49 dB | 0.79 dB |
+| Present | 0.33 dB | 0.39 dB |
 
 A wider switch cuts the on-resistance's share of the pole, and an rppd resistor in series with the deep switches supplies the rest. The rppd follows the sheet corner of RD, which sets the loss of sel0. The switches are 4.65, 6, 3.5, 3.5 and 3 um, each in two fingers with the shared drain on out, which gave 0.1 to 0.15 dB more gain_max than single fingers. RS3 (2/0.6 um, about 110 ohm) and RS4 (2/0.8 um, about 135 ohm) sit between t3 and t4 and their switches. The compensation capacitors keep the string ratio. Resizing them moved the worst error by 0.01 dB.
 
