@@ -1,6 +1,6 @@
 # Ladder steps with the push-pull follower
 
-With the push-pull follower and the ladder of the first cut (switches 5.15, 3.25, 2.25, 1.85 and 1.65 um), the steps bench gave a step error of 0.50 dB at tt but 1.30 dB at ss_hot, 1.31 dB at ss_bcs_hot and 1.06 dB at ff_wcs_hot. Every low setting lost about 1.2 dB more than sel0 at 2.5 GHz at ss_hot, while the deep settings gained 0.2 dB too much at tt. The follower input now carries M7 of the other side, with its drain in antiphase, so the out node rose from about 60 to 80 fF. The low settings were balanced against sel0 by the pole of each switch's on-resistance with that node, and the on-resistance rises by about half from tt to ss_hot, so the larger node spread the error over the corners.
+With the push-pull follower and the ladder of the first cut (switches 5.15, 3.25, 2.25, 1.85 and 1.65 um), the steps bench gave a step error of 0.50 dB at tt but 1.30 dB at ss_hot, 1.31 dB at ss_bcs_hot and 1.06 dB at ff_wcs_hot. Every low setting lost about 1.2 dB more than sel0 at 2.5 GHz at ss_hot, while the deep settings gained 0.2 dB too much at tt. The follower input now carries M7 of the other side, with its drain in antiphase. The follower bench gives 69 fF per side, and with the 10 fF tap route the out node carries 80 fF of follower load, where the ladder bench had 60 fF before. The low settings were balanced against sel0 by the pole of each switch's on-resistance with that node, and the on-resistance rises by about half from tt to ss_hot, so the larger node spread the error over the corners.
 
 The following runs of a copy of the steps deck show the step error at tt and ss_hot:
 
