@@ -42,6 +42,7 @@ xm2ncopy sncopy g2copy xncopy 0 sg13_lv_nmos w=100u l=0.13u ng=50
 .control
 set num_threads=1
 save v(xdut.sp) v(xdut.sn) v(xdut.xcore.xp) v(xdut.xcore.xn)
+save @n.xdut.xfollowerp.xm7.nsg13_lv_nmos[vdss] @n.xdut.xfollowern.xm7.nsg13_lv_nmos[vdss] v(outp) v(outn)
 save @n.xm1pcopy.nsg13_lv_nmos[vdss] @n.xm1ncopy.nsg13_lv_nmos[vdss] @n.xm2pcopy.nsg13_lv_nmos[vdss] @n.xm2ncopy.nsg13_lv_nmos[vdss]
 
 * cascode node over M1's saturation voltage, worse side
@@ -53,6 +54,14 @@ let vds2 = min(v(xdut.sp) - v(xdut.xcore.xp), v(xdut.sn) - v(xdut.xcore.xn))
 echo "x_spare_v = $&xspare"
 let vdsat2 = max(@n.xm2pcopy.nsg13_lv_nmos[vdss], @n.xm2ncopy.nsg13_lv_nmos[vdss])
 echo "m2_vds_dc_v = $&vds2"
+
+* follower sinks over their saturation voltage, worse side
+let sparep7 = v(outp) - @n.xdut.xfollowerp.xm7.nsg13_lv_nmos[vdss]
+let sparen7 = v(outn) - @n.xdut.xfollowern.xm7.nsg13_lv_nmos[vdss]
+let m7spare = min(sparep7, sparen7)
+let outdc = max(v(outp), v(outn))
+echo "m7_spare_v = $&m7spare"
+echo "out_dc_v = $&outdc"
 echo "m2_vdsat_v = $&vdsat2"
 set m2_vdsat = $&vdsat2
 
