@@ -33,3 +33,14 @@ def test_missing_corner_fails():
 def test_garbled_figure_fails():
     with pytest.raises(MeasurementError, match="not a number"):
         read_runs("core tt: core_gain_1g_db=19.5dB\n", ["core"], ["tt"])
+
+
+def test_range_of_a_figure_printed_twice():
+    figures = read_runs("ladder tt: g1g=-26.5..-2.55, rin=900\n", ["ladder"], ["tt"])
+    assert figures[("ladder", "tt")]["g1g"] == (-26.5, -2.55)
+    assert "| g1g | -26.5 to -2.55 |" in table(figures, "ladder", ["tt"])
+
+
+def test_garbled_range_fails():
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_runs("ladder tt: g1g=-26.5..x\n", ["ladder"], ["tt"])
