@@ -241,20 +241,39 @@ proc side_x {s x} {
     return [expr {$s * $x}]
 }
 
-# Draw an input-stage MOS whose drain strap runs in band dband. Its drains and sources
-# are contacted over 60% of the finger and take their vias on opposite halves,
-# which cuts the coupling between neighbouring strips to less than half.
-proc offset_via_mos {kind name cx cy nf dband} {
-    # A leading + or - anchors the vias at the bottom or top of the finger.
-    if {$dband > 0} {
+# Draw an input-stage MOS whose drain strap runs in band dband, with its gate
+# contacts on the top (gate 1) or bottom (gate -1) end of the fingers only.
+# Its drains and sources are contacted over 60% of the finger and take their
+# vias on opposite halves, which cuts the coupling between neighbouring strips
+# to less than half; the one-sided gate halves the gate's load.
+proc offset_via_mos {kind name cx cy nf dband gate} {
+    global dev
+
+    # A leading + or - anchors the vias at the bottom or top of the finger,
+    # before the cell is flipped for a bottom gate.
+    if {$dband * $gate > 0} {
         set drain_via -45
         set source_via +45
     } else {
         set drain_via +45
         set source_via -45
     }
-    mos $kind $name $cx $cy 2 0.13 $nf diffcov 60 viadrn $drain_via viasrc $source_via
+
+    # The generator moves the fingers 0.095 um off the ring's centre when one
+    # gate contact is left out; the ring is widened to keep the tap rules.
+    set offset 0.095
+    mos $kind $name $cx [expr {$cy + $gate * $offset}] 2 0.13 $nf diffcov 60 \
+        viadrn $drain_via viasrc $source_via botc 0 set_y_to_guard 0.9
+    if {$gate < 0} {
+        select cell $name
+        upsidedown
+        select clear
+    }
+    dict set dev($name) cy [expr {[par $name cy] - $gate * $offset}]
+    dict set dev($name) ring_centre [expr {[par $name cy] + $gate * $offset}]
+
     # Cover the via1 ends that stick out of the shortened contacts.
+    set cy [par $name cy]
     for {set k 0} {$k <= $nf} {incr k} {
         set side [expr {$k % 2 == 0 ? $dband : -$dband}]
         set x [strip $name $k]
@@ -269,16 +288,16 @@ foreach {s p o} {-1 p n 1 n p} {
     set w38 [expr {38 * 0.51 + 1.18}]
     set w37 [expr {37 * 0.51 + 1.18}]
     set w50 [expr {50 * 0.51 + 1.18}]
-    offset_via_mos sg13_lv_nmos M1[string toupper $p]_a [expr {$s * ($channel + $w68 / 2.0)}] $yM1T 68 1
-    offset_via_mos sg13_lv_nmos M1[string toupper $o]_b [expr {$s * ($channel + $w67 / 2.0)}] $yM1B 67 [expr {-$s}]
-    offset_via_mos sg13_lv_pmos M3[string toupper $p]_a [expr {$s * ($channel + $w38 / 2.0)}] $yM3T 38 1
-    offset_via_mos sg13_lv_pmos M3[string toupper $o]_b [expr {$s * ($channel + $w37 / 2.0)}] $yM3B 37 [expr {-$s}]
-    offset_via_mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w50 / 2.0)}] $yM2 50 -1
+    offset_via_mos sg13_lv_nmos M1[string toupper $p]_a [expr {$s * ($channel + $w68 / 2.0)}] $yM1T 68 -1 1
+    offset_via_mos sg13_lv_nmos M1[string toupper $o]_b [expr {$s * ($channel + $w67 / 2.0)}] $yM1B 67 [expr {-$s}] $s
+    offset_via_mos sg13_lv_pmos M3[string toupper $p]_a [expr {$s * ($channel + $w38 / 2.0)}] $yM3T 38 1 1
+    offset_via_mos sg13_lv_pmos M3[string toupper $o]_b [expr {$s * ($channel + $w37 / 2.0)}] $yM3B 37 [expr {-$s}] $s
+    offset_via_mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w50 / 2.0)}] $yM2 50 $s [expr {-$s}]
 }
 
 # Common-mode sense resistors, side by side in the channel
 foreach {s p} {-1 P 1 N} {
-    resistor rppd RC$p [expr {$s * 1.4}] [expr {$yM2 - 0.525 + 11.3 + 0.24}] 1 22.6
+    resistor rppd RC$p [expr {$s * 1.4}] [expr {[band_y M2$p $s] + 11.3 + 0.24}] 1 22.6
 }
 
 # Capacitor grid; side columns hold the inp capacitors, the centre the OTA's
@@ -324,7 +343,7 @@ resistor rhigh R3N 9.5 36.0 0.5 1.4
 
 # Feedback follower, its sink and the bias resistors, mirrored
 foreach {s p} {-1 P 1 N} {
-    resistor rppd RD$p [expr {$s * 37.5}] [expr {$yM2 + 0.2}] 4 3.7
+    resistor rppd RD$p [expr {$s * 37.5}] [expr {$yM2 - 0.5}] 4 3.7
     mos sg13_lv_nmos M5$p [expr {$s * 57.0}] $yM2 2 0.5 20
     mos sg13_lv_nmos M4$p [expr {$s * 57.0}] $yM1B 2 0.5 15
     resistor rppd R5$p [expr {$s * 45.5}] [expr {$yM2 + 2.5}] 1 1.4
@@ -352,14 +371,14 @@ foreach {s p o} {-1 P N 1 N P} {
     set vss_x [expr {$s * $vss_spine}]
     set vdd_x [expr {$s * $vdd_spine}]
 
-    # M1 and M3, own half in the top row
-    foreach {m spine} [list M1 $vss_x M3 $vdd_x] {
+    # M1 and M3, own half in the top row; M1's drains keep clear of its gate
+    foreach {m spine dband} [list M1 $vss_x -1 M3 $vdd_x 1] {
         set top ${m}${p}_a
-        strap $top 0 1 $xtrack $xtrack
-        stack 3 4 $xtrack [band_y $top 1]
-        strap $top 1 -1 $spine $spine
-        ring_tie $top $s [band_y $top -1]
-        stack 3 4 $spine [band_y $top -1]
+        strap $top 0 $dband $xtrack $xtrack
+        stack 3 4 $xtrack [band_y $top $dband]
+        strap $top 1 [expr {-$dband}] $spine $spine
+        ring_tie $top $s [band_y $top [expr {-$dband}]]
+        stack 3 4 $spine [band_y $top [expr {-$dband}]]
         gate_out $top 1 $gtrack 4
 
         set bottom ${m}${o}_b
@@ -376,19 +395,20 @@ foreach {s p o} {-1 P N 1 N P} {
 
     # M2, with the sense resistor on its drain strap
     set m2 M2$p
-    strap $m2 1 1 $xtrack $xtrack
-    stack 3 4 $xtrack [band_y $m2 1]
-    set sp_x [expr {$s * 34.5}]
-    strap $m2 0 -1 [par RC$p cx] [par RD$p cx]
+    strap $m2 1 [expr {-$s}] $xtrack $xtrack
+    stack 3 4 $xtrack [band_y $m2 [expr {-$s}]]
+    strap $m2 0 $s [par RC$p cx] [par RD$p cx]
     res_out RC$p -1 3
     gate_out $m2 [expr {-$s}] 0 4
-    ring_tie $m2 $s [band_y $m2 1]
-    hwire 3 [expr {[par $m2 cx] + $s * [ring_x $m2]}] $vss_x [band_y $m2 1] 0.4
-    stack 3 4 $vss_x [band_y $m2 1]
+
+    # M2's ring to M1's above it
+    set ring_half 2.355
+    vwire 1 [expr {$s * 20.0}] [expr {[par $m2 ring_centre] + $ring_half - 0.16}] \
+        [expr {[par M1${o}_b ring_centre] - $ring_half + 0.16}] 0.3
 
     # x track, supply spines
-    vwire 4 $xtrack [expr {[band_y $m2 1] - 0.2}] [expr {[band_y M3${p}_a 1] + 0.2}] 0.4
-    vwire 4 $vss_x [expr {$y_vss - 0.5}] [expr {[band_y M1${p}_a -1] + 0.2}] 0.6
+    vwire 4 $xtrack [expr {[band_y $m2 [expr {-$s}]] - 0.2}] [expr {[band_y M3${p}_a 1] + 0.2}] 0.4
+    vwire 4 $vss_x [expr {$y_vss - 0.5}] [expr {[band_y M1${p}_a 1] + 0.2}] 0.6
     stack 4 5 $vss_x $y_vss 0.4 0.4
     vwire 4 $vdd_x [expr {[band_y M3${o}_b $s] - 0.2}] [expr {$y_vdd + 0.5}] 0.6
     stack 4 5 $vdd_x $y_vdd 0.4 0.4
@@ -400,6 +420,7 @@ foreach p {P N} {
     res_out RC$p 1 3
 }
 hwire 3 [par RCP cx] [par RCN cx] [res_y RCP 1] 0.4
+vwire 3 [par RCN cx] [res_y RCP 1] [res_y RCN 1] 0.4
 stack 3 4 -0.6 [res_y RCP 1]
 
 # Supply buses
@@ -615,10 +636,10 @@ foreach {s p} {-1 P 1 N} {
     lassign [res_tie $rd $s] xt yt
     hwire 3 $xt $vss_x $yt 0.4
     lassign [res_tie $r2 [expr {-$s}]] xt y2
-    metal 3 [expr {$xt + $s * 0.2}] [expr {$y2 - 0.2}] [expr {$vss_x - $s * 0.3}] [expr {[band_y M2$p 1] + 0.2}]
+    metal 3 [expr {$xt + $s * 0.2}] [expr {$y2 - 0.2}] [expr {$vss_x - $s * 0.3}] [expr {$yt + 0.2}]
 
     # RD between sp and vdd
-    vwire 3 [par $rd cx] [res_y $rd -1] [band_y M2$p -1] 0.4
+    vwire 3 [par $rd cx] [res_y $rd -1] [band_y M2$p $s] 0.4
     res_out $rd -1 3
     res_out $rd 1 4
     vwire 4 [par $rd cx] [res_y $rd 1] $y_vdd 0.4
@@ -695,7 +716,7 @@ foreach {s p} {-1 P 1 N} {
 
     # sp up to TopMetal1 and down onto C4's top plate
     set xsp [expr {$s * 34.5}]
-    set ysp [band_y M2$p -1]
+    set ysp [band_y M2$p $s]
     stack 3 6 $xsp $ysp
     metal 6 [expr {$xsp - $s * 0.82}] [expr {[lindex $ycap 0] + 12.0}] [expr {$s * 30.5}] [expr {$ysp + 0.82}]
 }
@@ -754,7 +775,7 @@ pin vss 5 0 $y_vss
 pin inp 6 [expr {-[lindex $xcap 2]}] 10.0
 pin inn 6 [lindex $xcap 2] 10.0
 pin sp 6 -34.5 [band_y M2P -1]
-pin sn 6 34.5 [band_y M2N -1]
+pin sn 6 34.5 [band_y M2N 1]
 pin vb1 5 0 $y_vb1
 pin vb2 4 0 -30.0
 pin vb4 5 0 $y_vb4
