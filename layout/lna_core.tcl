@@ -237,10 +237,6 @@ set channel 6.0
 set xcap {16.5 49.5 82.5}
 set ycap {-18.5 52.0 85.0 118.0 151.0}
 
-proc side_x {s x} {
-    return [expr {$s * $x}]
-}
-
 # Draw an input-stage MOS whose drain strap runs in band dband, with its gate
 # contacts on the top (gate 1) or bottom (gate -1) end of the fingers only.
 # Its drains and sources are contacted over 60% of the finger and take their
