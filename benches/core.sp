@@ -33,7 +33,7 @@ xm1copy x1copy g1copy 0 0 sg13_lv_nmos w=270u l=0.13u ng=135
 eg3 g3copy 0 xdut.g3p 0 1
 ex3 x3copy 0 xdut.xp 0 1
 evdd3 vdd3copy 0 vdd 0 1
-xm3copy x3copy g3copy vdd3copy vdd3copy sg13_lv_pmos w=150u l=0.13u ng=75
+xm3copy x3copy g3copy vdd3copy vdd3copy sg13_lv_pmos w=150u l=0.13u ng=50
 erd rdtop 0 vdd sp 1
 vrd rdtop rdmeas 0
 xrdcopy rdmeas 0 0 rppd w=4u l=3.7u

@@ -231,18 +231,19 @@ load lna_core -silent
 set yM2 4.5
 set yM1B 10.0
 set yM1T 15.5
-set yM3B 22.0
-set yM3T 29.0
+set yM3B 22.5
+set yM3T 30.0
 set channel 6.0
-set xcap {16.5 49.5 82.5}
+set xcap {16.5 53.5 86.5}
 set ycap {-18.5 52.0 85.0 118.0 151.0}
 
-# Draw an input-stage MOS whose drain strap runs in band dband, with its gate
-# contacts on the top (gate 1) or bottom (gate -1) end of the fingers only.
+# Draw an input-stage MOS of fingers w wide whose drain strap runs in band
+# dband, with its gate contacts on the top (gate 1) or bottom (gate -1) end of
+# the fingers only.
 # Its drains and sources are contacted over 60% of the finger and take their
 # vias on opposite halves, which cuts the coupling between neighbouring strips
 # to less than half; the one-sided gate halves the gate's load.
-proc offset_via_mos {kind name cx cy nf dband gate} {
+proc offset_via_mos {kind name cx cy w nf dband gate} {
     global dev
 
     # A leading + or - anchors the vias at the bottom or top of the finger,
@@ -258,7 +259,7 @@ proc offset_via_mos {kind name cx cy nf dband gate} {
     # The generator moves the fingers 0.095 um off the ring's centre when one
     # gate contact is left out; the ring is widened to keep the tap rules.
     set offset 0.095
-    mos $kind $name $cx [expr {$cy + $gate * $offset}] 2 0.13 $nf diffcov 60 \
+    mos $kind $name $cx [expr {$cy + $gate * $offset}] $w 0.13 $nf diffcov 60 \
         viadrn $drain_via viasrc $source_via botc 0 set_y_to_guard 0.9
     if {$gate < 0} {
         select cell $name
@@ -270,10 +271,12 @@ proc offset_via_mos {kind name cx cy nf dband gate} {
 
     # Cover the via1 ends that stick out of the shortened contacts.
     set cy [par $name cy]
+    set contact_end [expr {0.3 * ($w - 0.14) - 0.01}]
+    set via_end [expr {$w / 2.0 - 0.23}]
     for {set k 0} {$k <= $nf} {incr k} {
         set side [expr {$k % 2 == 0 ? $dband : -$dband}]
         set x [strip $name $k]
-        metal 1 [expr {$x - 0.13}] [expr {$cy + $side * 0.55}] [expr {$x + 0.13}] [expr {$cy + $side * 0.77}]
+        metal 1 [expr {$x - 0.13}] [expr {$cy + $side * $contact_end}] [expr {$x + 0.13}] [expr {$cy + $side * $via_end}]
     }
 }
 
@@ -281,14 +284,13 @@ proc offset_via_mos {kind name cx cy nf dband gate} {
 foreach {s p o} {-1 p n 1 n p} {
     set w68 [expr {68 * 0.51 + 1.18}]
     set w67 [expr {67 * 0.51 + 1.18}]
-    set w38 [expr {38 * 0.51 + 1.18}]
-    set w37 [expr {37 * 0.51 + 1.18}]
+    set w25 [expr {25 * 0.51 + 1.18}]
     set w50 [expr {50 * 0.51 + 1.18}]
-    offset_via_mos sg13_lv_nmos M1[string toupper $p]_a [expr {$s * ($channel + $w68 / 2.0)}] $yM1T 68 -1 1
-    offset_via_mos sg13_lv_nmos M1[string toupper $o]_b [expr {$s * ($channel + $w67 / 2.0)}] $yM1B 67 [expr {-$s}] $s
-    offset_via_mos sg13_lv_pmos M3[string toupper $p]_a [expr {$s * ($channel + $w38 / 2.0)}] $yM3T 38 1 1
-    offset_via_mos sg13_lv_pmos M3[string toupper $o]_b [expr {$s * ($channel + $w37 / 2.0)}] $yM3B 37 [expr {-$s}] $s
-    offset_via_mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w50 / 2.0)}] $yM2 50 $s [expr {-$s}]
+    offset_via_mos sg13_lv_nmos M1[string toupper $p]_a [expr {$s * ($channel + $w68 / 2.0)}] $yM1T 2 68 -1 1
+    offset_via_mos sg13_lv_nmos M1[string toupper $o]_b [expr {$s * ($channel + $w67 / 2.0)}] $yM1B 2 67 [expr {-$s}] $s
+    offset_via_mos sg13_lv_pmos M3[string toupper $p]_a [expr {$s * ($channel + $w25 / 2.0)}] $yM3T 3 25 1 -1
+    offset_via_mos sg13_lv_pmos M3[string toupper $o]_b [expr {$s * ($channel + $w25 / 2.0)}] $yM3B 3 25 [expr {-$s}] $s
+    offset_via_mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w50 / 2.0)}] $yM2 2 50 $s [expr {-$s}]
 }
 
 # Common-mode sense resistors, side by side in the channel
@@ -301,7 +303,8 @@ foreach {s p} {-1 P 1 N} {
     set x0 [expr {$s * [lindex $xcap 0]}]
     set x1 [expr {$s * [lindex $xcap 1]}]
     set x2 [expr {$s * [lindex $xcap 2]}]
-    cap C4${p}_1 $x0 [lindex $ycap 0] 30
+    # C4 stands 1.5 um out of its column, which halves the sp to sn coupling.
+    cap C4${p}_1 [expr {$x0 + $s * 1.5}] [lindex $ycap 0] 30
     cap C2$p $x1 [lindex $ycap 0] 24
     cap C1${p}_1 $x2 [lindex $ycap 0] 30
     cap C1${p}_2 $x1 [lindex $ycap 1] 30
@@ -320,7 +323,7 @@ foreach row {2 3 4} {
         incr k
     }
 }
-cap CCM -22.0 53.5 18.2
+cap CCM -23.5 53.5 18.2
 
 # Common-mode amplifier: pair and mirror with a dummy at each end
 set yPair 42.0
@@ -358,24 +361,25 @@ foreach {s p} {-1 P 1 N} {
 set vss_spine 43.0
 set vdd_spine 28.5
 set y_g1 18.5
-set y_g3 31.8
+set gate_track 4.5
+set y_g3 32.35
 set y_vss -1.2
 set y_vdd 33.0
 foreach {s p o} {-1 P N 1 N P} {
     set xtrack [expr {$s * 1.5}]
-    set gtrack [expr {$s * 3.0}]
+    set gtrack [expr {$s * $gate_track}]
     set vss_x [expr {$s * $vss_spine}]
     set vdd_x [expr {$s * $vdd_spine}]
 
-    # M1 and M3, own half in the top row; M1's drains keep clear of its gate
-    foreach {m spine dband} [list M1 $vss_x -1 M3 $vdd_x 1] {
+    # M1 and M3, own half in the top row, drains clear of the gate
+    foreach {m spine dband gate} [list M1 $vss_x -1 1 M3 $vdd_x 1 -1] {
         set top ${m}${p}_a
         strap $top 0 $dband $xtrack $xtrack
         stack 3 4 $xtrack [band_y $top $dband]
         strap $top 1 [expr {-$dband}] $spine $spine
         ring_tie $top $s [band_y $top [expr {-$dband}]]
         stack 3 4 $spine [band_y $top [expr {-$dband}]]
-        gate_out $top 1 $gtrack 4
+        gate_out $top $gate $gtrack 4
 
         set bottom ${m}${o}_b
         set far [expr {-$xtrack}]
@@ -534,9 +538,9 @@ foreach p {P N} {
 # cm on to the common-mode capacitor
 set y_ccm [expr {$y_cm + 12.0}]
 stack 4 5 -0.6 $y_ccm
-hwire 5 -0.6 -14.0 $y_ccm 0.4
-stack 5 6 -14.0 $y_ccm
-metal 6 -14.82 $y_ccm -13.18 [expr {[par CCM cy] - 7.0}]
+hwire 5 -0.6 -15.5 $y_ccm 0.4
+stack 5 6 -15.5 $y_ccm
+metal 6 -16.32 $y_ccm -14.68 [expr {[par CCM cy] - 7.0}]
 
 # vss up both sides of the amplifier, with the rings tied to it
 set y_ring [expr {$yPair - [ring_y MA] + 0.08}]
@@ -548,7 +552,7 @@ foreach s {-1 1} {
     stack 1 6 $x $y_ring
     stack 1 6 $x [par R3P cy]
 }
-metal 5 -12.6 [expr {[par CCM cy] + 2.6}] -10.1 [expr {[par CCM cy] + 3.4}]
+metal 5 -14.1 [expr {[par CCM cy] + 2.6}] -10.1 [expr {[par CCM cy] + 3.4}]
 stack 5 6 -10.5 [expr {[par CCM cy] + 3.0}]
 stack 1 6 -10.5 [expr {[par MT cy] - 0.5}]
 metal 1 -10.5 [expr {[par MT cy] - 0.7}] [expr {[par MT cx] - [ring_x MT] + 0.1}] [expr {[par MT cy] - 0.3}]
@@ -558,26 +562,30 @@ metal 1 [expr {[par RSA cx] + [res_ring_x RSA] - 0.1}] 51.9 [expr {[par RSB cx] 
 
 # g3 from the channel to R3 and the C3 capacitors
 foreach {s p} {-1 P 1 N} {
-    set xg [expr {$s * 3.0}]
+    set xg [expr {$s * $gate_track}]
     set xr [par R3$p cx]
-    set xv [expr {$s * 12.0}]
+    set xv [expr {$s * 13.0}]
     hwire 3 $xg $xv $y_g3 0.4
     stack 3 4 $xg $y_g3
     vwire 3 $xr $y_g3 [res_y R3$p -1] 0.4
     res_out R3$p -1 3
     stack 3 4 $xv $y_g3
     set yt [expr {[lindex $ycap 2] - 17.0}]
-    set xt [expr {$s * 33.3}]
+    set xc3 [expr {$s * ([lindex $xcap 1] - 15.6)}]
+    set xt [expr {$xc3 - $s * 0.6}]
     vwire 4 $xv $y_g3 $yt 0.4
     hwire 4 $xv $xt $yt 0.4
     vwire 4 $xt $yt [expr {$yt + 4.0}] 0.4
     stack 4 5 $xt [expr {$yt + 4.0}]
-    metal 5 [expr {$s * 33.1}] [expr {$yt + 3.6}] [expr {$s * 33.95}] [expr {$yt + 4.4}]
+    metal 5 [expr {$xt - $s * 0.2}] [expr {$yt + 3.6}] [expr {$xc3 + $s * 0.05}] [expr {$yt + 4.4}]
 
-    # compensation capacitors' bottom plates down to the vdd bus
+    # Tie the compensation capacitors' bottom plates to the vdd bus through the
+    # vdd spine, which keeps vdd 9 um away from the C1 bottom plates.
     set ycc [expr {[lindex $ycap 2] - 15.6}]
-    metal 5 [expr {$s * 32.7}] $y_vdd [expr {$s * 33.3}] [expr {$ycc + 0.2}]
-    metal 5 [expr {$s * 31.8}] [expr {$ycc - 0.4}] [expr {$s * 33.3}] [expr {$ycc + 0.2}]
+    set xs [expr {$s * $vdd_spine}]
+    vwire 4 $xs $y_vdd [expr {$yt - 1.0}] 0.6
+    stack 4 5 $xs [expr {$yt - 1.0}]
+    vwire 5 $xs [expr {$yt - 1.0}] [expr {$ycc + 0.3}] 0.6
 }
 
 # Follower, sink and bias resistors
@@ -686,7 +694,6 @@ foreach {s p} {-1 P 1 N} {
     vwire 2 [par $r1 cx] $y_vb1 [res_y $r1 -1] 0.2
     stack 2 5 [par $r1 cx] $y_vb1
     res_out $r1 1 3
-    vwire 3 [par $r1 cx] [res_y $r1 1] $y_g1 0.4
     set yb [expr {[par $r1 cy] - [res_ring_y $r1] + 0.08}]
     vwire 1 [par $r1 cx] $y_vss $yb 0.2
     stack 1 5 [par $r1 cx] $y_vss
@@ -697,13 +704,21 @@ foreach {s p} {-1 P 1 N} {
     vwire 1 $xm $y_vss [expr {[par $m5 cy] - [ring_y $m5] + 0.1}] 0.3
     stack 1 5 $xm $y_vss
 
-    # g1 from the channel to R1 and the C1 capacitors
-    set xl [expr {$s * [lindex $xcap 2]}]
-    hwire 3 [expr {$s * 3.0}] $xl $y_g1 0.4
-    stack 3 4 [expr {$s * 3.0}] $y_g1
-    stack 3 4 $xl $y_g1
+    # g1 from the channel up to the nearest C1 capacitor
     set y0 [expr {[lindex $ycap 0] + 15.6}]
     set y1 [expr {[lindex $ycap 1] - 15.6}]
+    set xg [expr {$s * ([lindex $xcap 1] - 13.5)}]
+    hwire 3 [expr {$s * $gate_track}] $xg $y_g1 0.4
+    stack 3 4 [expr {$s * $gate_track}] $y_g1
+    stack 3 4 $xg $y_g1
+    vwire 4 $xg $y_g1 [expr {$y1 - 0.45}] 0.4
+    stack 4 5 $xg [expr {$y1 - 0.45}]
+    metal 5 [expr {$xg - 0.3}] [expr {$y1 - 0.85}] [expr {$xg + 0.3}] [expr {$y1 + 0.1}]
+
+    # Link the C1 capacitor below the buses, and R1, to the others.
+    set xl [expr {$s * ([lindex $xcap 2] - 9.0)}]
+    hwire 3 [par $r1 cx] $xl [res_y $r1 1] 0.4
+    stack 3 4 $xl [res_y $r1 1]
     metal 5 [expr {$xl - 0.3}] [expr {$y0 - 0.1}] [expr {$xl + 0.3}] [expr {$y0 + 0.85}]
     stack 4 5 $xl [expr {$y0 + 0.45}]
     metal 5 [expr {$xl - 0.3}] [expr {$y1 - 0.85}] [expr {$xl + 0.3}] [expr {$y1 + 0.1}]
@@ -714,13 +729,19 @@ foreach {s p} {-1 P 1 N} {
     set xsp [expr {$s * 34.5}]
     set ysp [band_y M2$p $s]
     stack 3 6 $xsp $ysp
-    metal 6 [expr {$xsp - $s * 0.82}] [expr {[lindex $ycap 0] + 12.0}] [expr {$s * 30.5}] [expr {$ysp + 0.82}]
+    set xplate [expr {[par C4${p}_1 cx] + $s * 12.3}]
+    metal 6 $xplate [expr {[lindex $ycap 0] + 13.5}] [expr {$xsp + $s * 0.82}] [expr {$ysp + 0.82}]
 }
 
 # Capacitor plates
 
-# Join two capacitors' bottom (5) or top (6) plates across the gap between them.
-proc join_caps {layer a b {half 5.0}} {
+# Join two capacitors' bottom (5) or top (6) plates across the gap between them,
+# over the narrower plate's whole side unless half is given. Whole-side joins
+# cut the fringe of the inp plates to the substrate by about 3 fF.
+proc join_caps {layer a b {half 0}} {
+    if {$half == 0} {
+        set half [expr {min([par $a w], [par $b w]) / 2.0 + ($layer == 5 ? 0.6 : -0.2)}]
+    }
     set xa [par $a cx]
     set ya [par $a cy]
     set xb [par $b cx]
@@ -753,7 +774,7 @@ foreach p {P N} {
 
     # inp: every top plate of the side columns
     join_caps 6 C2$p C1${p}_1
-    join_caps 6 C1${p}_1 C1${p}_3 2.0
+    join_caps 6 C1${p}_1 C1${p}_3 0.82
     foreach {a b} [list C1${p}_2 C1${p}_3 C1${p}_2 C3${p}_1 C1${p}_3 C1${p}_4 C3${p}_1 C1${p}_4 \
             C3${p}_1 C3${p}_2 C1${p}_4 C3${p}_3 C3${p}_2 C3${p}_3 C3${p}_2 C3${p}_4 \
             C3${p}_3 C3${p}_5 C3${p}_4 C3${p}_5] {

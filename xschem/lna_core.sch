@@ -9,7 +9,8 @@ T {C3, 5 units, 6.8 pF, 10x the M3 gate} -2400 -880 0 0 0.2 0.2 {}
 T {C3 corner 5 MHz} -1810 -685 0 0 0.2 0.2 {}
 T {C1, 4 units, 5.4 pF, 9x the M1 gate} -2400 -500 0 0 0.2 0.2 {}
 T {C1 corner 4.5 MHz} -1810 -445 0 0 0.2 0.2 {}
-T {3.5 mA, short L, low pin C} -1530 -840 0 0 0.2 0.2 {}
+T {3.5 mA, short L, low pin C
+3 um fingers, less gate wiring} -1530 -840 0 0 0.2 0.2 {}
 T {5.7 mA, gm 57 mS} -1460 -525 0 0 0.2 0.2 {}
 T {2.2 mA, x near 0.27 V} -1270 -615 0 0 0.2 0.2 {}
 T {258 ohm, M2 current at ss_cold (DR1)} -1270 -960 0 0 0.2 0.2 {}
@@ -27,7 +28,8 @@ T {C3, 5 units, 6.8 pF, 10x the M3 gate} 2400 -880 0 1 0.2 0.2 {}
 T {C3 corner 5 MHz} 1810 -685 0 1 0.2 0.2 {}
 T {C1, 4 units, 5.4 pF, 9x the M1 gate} 2400 -500 0 1 0.2 0.2 {}
 T {C1 corner 4.5 MHz} 1810 -445 0 1 0.2 0.2 {}
-T {3.5 mA, short L, low pin C} 1530 -840 0 1 0.2 0.2 {}
+T {3.5 mA, short L, low pin C
+3 um fingers, less gate wiring} 1530 -840 0 1 0.2 0.2 {}
 T {5.7 mA, gm 57 mS} 1460 -525 0 1 0.2 0.2 {}
 T {2.2 mA, x near 0.27 V} 1270 -615 0 1 0.2 0.2 {}
 T {258 ohm, M2 current at ss_cold (DR1)} 1270 -960 0 1 0.2 0.2 {}
@@ -264,7 +266,7 @@ C {sg13g2_pr/cap_cmim.sym} -1920 -790 0 0 {name=C3P_5 model=cap_cmim w=30u l=30u
 C {sg13g2_pr/rhigh.sym} -1700 -730 2 0 {name=R3P w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1560 -520 0 0 {name=M1P l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1300 -670 0 0 {name=M2P l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -760 0 0 {name=M3P l=0.13u w=150u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -760 0 0 {name=M3P l=0.13u w=150u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -1280 -830 0 0 {name=RDP w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -600 -440 0 0 {name=RCP w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -1120 -720 0 0 {name=C4P_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
@@ -287,7 +289,7 @@ C {sg13g2_pr/cap_cmim.sym} 1920 -790 0 1 {name=C3N_5 model=cap_cmim w=30u l=30u 
 C {sg13g2_pr/rhigh.sym} 1700 -730 2 1 {name=R3N w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -520 0 1 {name=M1N l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -670 0 1 {name=M2N l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -760 0 1 {name=M3N l=0.13u w=150u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -760 0 1 {name=M3N l=0.13u w=150u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1280 -830 0 1 {name=RDN w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 600 -440 0 1 {name=RCN w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1120 -720 0 1 {name=C4N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
