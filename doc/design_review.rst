@@ -3,12 +3,15 @@ Design review
 
 The plan of rampart-lna was reviewed before any circuit was drawn, by reading
 it against the specification and the locked limits and working concrete cases
-by hand. A second reading of the plan added DR12. Every finding below was fixed
-in the plan, and each names the bench or run that covers it. The last column
-says whether that run has been made on the present circuit and gives its
-figure. "signoff run" there means ``signoff run signoff/rampart.toml`` on the
-schematic netlists of the present sources, at tt, ss_cold, ss_hot and
-ff_cold.
+by hand. A second reading of the plan added DR12, and a review of the revised
+plan (push-pull follower, MOS replica biases, drawn core) added DR13 to DR19.
+Every finding below was fixed in the plan, and each names the bench or run that
+covers it. The last column says whether that run has been made and gives its
+figure. For DR1 to DR11, "signoff run" means ``signoff run
+signoff/rampart.toml`` of the first cut on its schematic netlists. For DR12 to
+DR19, "signoff run" means ``signoff run signoff/rampart.toml`` and "crossings
+run" ``signoff run signoff/rampart_crossings.toml`` of the present sources,
+with lna_core extracted from its layout.
 
 Severity is *high* where the case breaks a binding limit, *medium* where it
 voids a measurement or eats most of a margin, and *low* where it costs a
