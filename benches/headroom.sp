@@ -35,9 +35,9 @@ exn xncopy 0 xdut.xcore.xn 0 1
 xm1ncopy xncopy g1ncopy 0 0 sg13_lv_nmos w=270u l=0.13u ng=135
 eg2 g2copy 0 xdut.vb2 0 1
 esp spcopy 0 xdut.sp 0 1
-xm2pcopy spcopy g2copy xpcopy 0 sg13_lv_nmos w=100u l=0.13u ng=50
+xm2pcopy spcopy g2copy xpcopy 0 sg13_lv_nmos w=150u l=0.13u ng=75
 esn sncopy 0 xdut.sn 0 1
-xm2ncopy sncopy g2copy xncopy 0 sg13_lv_nmos w=100u l=0.13u ng=50
+xm2ncopy sncopy g2copy xncopy 0 sg13_lv_nmos w=150u l=0.13u ng=75
 
 .control
 set num_threads=1

@@ -120,7 +120,7 @@ N 1180 -450 1220 -450 {lab=vb2}
 C {sg13g2_pr/cap_cmim.sym} 1180 -390 0 0 {name=CD2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 1180 -420 1180 -450 {lab=vb2}
 C {lab_pin.sym} 1180 -360 0 1 {name=l9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M2R l=0.13u w=2.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M2R l=0.13u w=3.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -300 1150 -300 {lab=vss}
 C {lab_pin.sym} 1150 -300 0 1 {name=l10 lab=vss}
 T {M2R, M2 copy at
@@ -131,26 +131,26 @@ N 1080 -300 1080 -190 {lab=vb2}
 N 1080 -190 1080 -100 {lab=vb2}
 N 1080 -100 1080 -10 {lab=vb2}
 N 1080 -10 1080 80 {lab=vb2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -190 0 0 {name=MX1 l=0.13u w=1.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -190 0 0 {name=MX1 l=0.13u w=1.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -190 1150 -190 {lab=vss}
 C {lab_pin.sym} 1150 -190 0 1 {name=l12 lab=vss}
 N 1120 -160 1120 -130 {lab=xa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MX2 l=0.13u w=1.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MX2 l=0.13u w=1.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -100 1150 -100 {lab=vss}
 C {lab_pin.sym} 1150 -100 0 1 {name=l13 lab=vss}
 N 1120 -70 1120 -40 {lab=xb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -10 0 0 {name=MX3 l=0.13u w=1.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -10 0 0 {name=MX3 l=0.13u w=1.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -10 1150 -10 {lab=vss}
 C {lab_pin.sym} 1150 -10 0 1 {name=l14 lab=vss}
 N 1120 20 1120 50 {lab=xc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 0 {name=MX4 l=0.13u w=1.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 0 {name=MX4 l=0.13u w=1.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 80 1150 80 {lab=vss}
 C {lab_pin.sym} 1150 80 0 1 {name=l15 lab=vss}
 N 1120 110 1120 300 {lab=vss}
 T {MX1 to MX4, triode stack with gates on vb2,
 so x sits at a fixed share of M2's overdrive
 and not at the sheet corner (DR14). Four in
-series of 1.4/0.13 um in four fingers each,
+series of 1.8/0.13 um in four fingers each,
 16 times the area of the single device that
 the ratio asks for, against mismatch.} 900 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -145 0 0 {name=l16 lab=xa}
@@ -171,7 +171,7 @@ N 1540 -450 1560 -450 {lab=vb1}
 C {sg13g2_pr/cap_cmim.sym} 1540 -390 0 0 {name=CD1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 1540 -420 1540 -450 {lab=vb1}
 C {lab_pin.sym} 1540 -360 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=M2R1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=M2R1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -300 0 0 {name=l21 lab=vb2}
 N 1420 -300 1450 -300 {lab=vss}
 C {lab_pin.sym} 1450 -300 0 1 {name=l22 lab=vss}

@@ -12,7 +12,8 @@ T {C1 corner 4.5 MHz} -1810 -445 0 0 0.2 0.2 {}
 T {3.5 mA, short L, low pin C
 3 um fingers, less gate wiring} -1530 -840 0 0 0.2 0.2 {}
 T {5.7 mA, gm 57 mS} -1460 -525 0 0 0.2 0.2 {}
-T {2.2 mA, x near 0.27 V} -1270 -615 0 0 0.2 0.2 {}
+T {2.2 mA, 150 um keeps its
+saturation voltage low (DR16)} -1270 -615 0 0 0.2 0.2 {}
 T {258 ohm, M2 current at ss_cold (DR1)} -1270 -960 0 0 0.2 0.2 {}
 T {1 unit, 1.36 pF} -1105 -680 0 0 0.2 0.2 {}
 T {710 k, corner 30x below C1} -1200 -405 0 0 0.2 0.2 {}
@@ -21,7 +22,8 @@ long L keeps VGS under 0.55 V
 at ss_cold (DR2)} -840 -500 0 0 0.2 0.2 {}
 T {0.27 mA sink} -840 -285 0 0 0.2 0.2 {}
 T {430 ohm degeneration} -840 -150 0 0 0.2 0.2 {}
-T {0.86 pF phase lead, S11 at ss_hot (DR8)} -2110 -400 0 0 0.2 0.2 {}
+T {1.35 pF phase lead, S11 at
+the band edge (DR8, DR11)} -2110 -400 0 0 0.2 0.2 {}
 T {113 ohm, match with the halved gm4} -2450 -345 0 0 0.2 0.2 {}
 T {6 k, no DC, light diff load} -480 -450 0 0 0.2 0.2 {}
 T {C3, 5 units, 6.8 pF, 10x the M3 gate} 2400 -880 0 1 0.2 0.2 {}
@@ -31,7 +33,8 @@ T {C1 corner 4.5 MHz} 1810 -445 0 1 0.2 0.2 {}
 T {3.5 mA, short L, low pin C
 3 um fingers, less gate wiring} 1530 -840 0 1 0.2 0.2 {}
 T {5.7 mA, gm 57 mS} 1460 -525 0 1 0.2 0.2 {}
-T {2.2 mA, x near 0.27 V} 1270 -615 0 1 0.2 0.2 {}
+T {2.2 mA, 150 um keeps its
+saturation voltage low (DR16)} 1270 -615 0 1 0.2 0.2 {}
 T {258 ohm, M2 current at ss_cold (DR1)} 1270 -960 0 1 0.2 0.2 {}
 T {1 unit, 1.36 pF} 1105 -680 0 1 0.2 0.2 {}
 T {710 k, corner 30x below C1} 1200 -405 0 1 0.2 0.2 {}
@@ -40,7 +43,8 @@ long L keeps VGS under 0.55 V
 at ss_cold (DR2)} 840 -500 0 1 0.2 0.2 {}
 T {0.27 mA sink} 840 -285 0 1 0.2 0.2 {}
 T {430 ohm degeneration} 840 -150 0 1 0.2 0.2 {}
-T {0.86 pF phase lead, S11 at ss_hot (DR8)} 2110 -400 0 1 0.2 0.2 {}
+T {1.35 pF phase lead, S11 at
+the band edge (DR8, DR11)} 2110 -400 0 1 0.2 0.2 {}
 T {113 ohm, match with the halved gm4} 2450 -345 0 1 0.2 0.2 {}
 T {6 k, no DC, light diff load} 480 -450 0 1 0.2 0.2 {}
 T {0.5 pF, RC/2 x Ccm = 1.5 ns (DR5)} -250 -300 0 0 0.2 0.2 {}
@@ -265,7 +269,7 @@ C {sg13g2_pr/cap_cmim.sym} -2040 -790 0 0 {name=C3P_4 model=cap_cmim w=30u l=30u
 C {sg13g2_pr/cap_cmim.sym} -1920 -790 0 0 {name=C3P_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} -1700 -730 2 0 {name=R3P w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1560 -520 0 0 {name=M1P l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1300 -670 0 0 {name=M2P l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 -670 0 0 {name=M2P l=0.13u w=150u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -760 0 0 {name=M3P l=0.13u w=150u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -1280 -830 0 0 {name=RDP w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -600 -440 0 0 {name=RCP w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -273,7 +277,7 @@ C {sg13g2_pr/cap_cmim.sym} -1120 -720 0 0 {name=C4P_1 model=cap_cmim w=30u l=30u
 C {sg13g2_pr/rhigh.sym} -1080 -450 2 0 {name=R4P w=0.5u l=240u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -480 0 0 {name=M4P l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -2340 -390 2 0 {name=R2P w=2u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -2200 -390 0 0 {name=C2P model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2200 -390 0 0 {name=C2P model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -280 0 0 {name=M5P l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -980 -140 0 0 {name=R5P w=1u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2400 -550 0 1 {name=C1N_1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
@@ -288,7 +292,7 @@ C {sg13g2_pr/cap_cmim.sym} 2040 -790 0 1 {name=C3N_4 model=cap_cmim w=30u l=30u 
 C {sg13g2_pr/cap_cmim.sym} 1920 -790 0 1 {name=C3N_5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1700 -730 2 1 {name=R3N w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -520 0 1 {name=M1N l=0.13u w=270u ng=135 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -670 0 1 {name=M2N l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -670 0 1 {name=M2N l=0.13u w=150u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -760 0 1 {name=M3N l=0.13u w=150u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1280 -830 0 1 {name=RDN w=4u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 600 -440 0 1 {name=RCN w=1u l=22.6u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -296,7 +300,7 @@ C {sg13g2_pr/cap_cmim.sym} 1120 -720 0 1 {name=C4N_1 model=cap_cmim w=30u l=30u 
 C {sg13g2_pr/rhigh.sym} 1080 -450 2 1 {name=R4N w=0.5u l=240u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -480 0 1 {name=M4N l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2340 -390 2 1 {name=R2N w=2u l=0.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2200 -390 0 1 {name=C2N model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -390 0 1 {name=C2N model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -280 0 1 {name=M5N l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 980 -140 0 1 {name=R5N w=1u l=1.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -260 -350 0 0 {name=CCM model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
