@@ -10,7 +10,7 @@ xr1p vb1 g1p 0 rhigh w=0.5u l=1.94u
 xr1n vb1 g1n 0 rhigh w=0.5u l=1.94u
 c1p g1p 0 5.4p
 c1n g1n 0 5.4p
-c2 vb2 0 0.3p
+c2 vb2 0 0.45p
 xr4p vb4 g4p 0 rhigh w=0.5u l=240u
 xr4n vb4 g4n 0 rhigh w=0.5u l=240u
 c4p g4p 0 1.36p

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lna_bias: replica bias from the 100 uA reference} 0 -900 0 0 0.4 0.4 {}
-T {iref sets vp, and every branch mirrors a multiple of 12.5 uA from vp into a scaled copy of the device that it biases. Cross-branch gates are named by label.} 0 -850 0 0 0.2 0.2 {}
+T {iref sets vp, and most branches mirror a multiple of 12.5 uA from vp into a scaled copy of the device that they bias. vb4 is set down from vdd instead. Cross-branch gates are named by label.} 0 -850 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -720 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 300 0 1 {name=p2 lab=vss}
 C {ipin.sym} 0 -300 0 0 {name=p3 lab=iref}
@@ -80,8 +80,7 @@ N 480 -600 480 -660 {lab=vp}
 N 480 -660 780 -660 {lab=vp}
 N 780 -660 1080 -660 {lab=vp}
 N 1080 -660 1380 -660 {lab=vp}
-N 1380 -660 1680 -660 {lab=vp}
-N 1680 -660 1980 -660 {lab=vp}
+N 1380 -660 1980 -660 {lab=vp}
 N 1980 -660 2280 -660 {lab=vp}
 N 2280 -660 2580 -660 {lab=vp}
 T {common mode} 740 -800 0 0 0.3 0.3 {}
@@ -120,39 +119,46 @@ N 1180 -450 1220 -450 {lab=vb2}
 C {sg13g2_pr/cap_cmim.sym} 1180 -390 0 0 {name=CD2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 1180 -420 1180 -450 {lab=vb2}
 C {lab_pin.sym} 1180 -360 0 1 {name=l9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M2R l=0.13u w=3.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M2R l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -300 1150 -300 {lab=vss}
 C {lab_pin.sym} 1150 -300 0 1 {name=l10 lab=vss}
-T {M2R, M2 copy at
-its density, 1/44} 1170 -320 0 0 0.2 0.2 {}
+T {M2R, M2 copy in 2 um
+fingers at 0.42 of its
+density. Sparser than M2,
+it takes x down a little
+more at hot than at cold.} 1200 -340 0 0 0.2 0.2 {}
 N 1120 -270 1120 -220 {lab=x2}
 C {lab_pin.sym} 1120 -245 0 0 {name=l11 lab=x2}
 N 1080 -300 1080 -190 {lab=vb2}
 N 1080 -190 1080 -100 {lab=vb2}
 N 1080 -100 1080 -10 {lab=vb2}
 N 1080 -10 1080 80 {lab=vb2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -190 0 0 {name=MX1 l=0.13u w=1.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -190 0 0 {name=MX1 l=0.13u w=1.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -190 1150 -190 {lab=vss}
 C {lab_pin.sym} 1150 -190 0 1 {name=l12 lab=vss}
 N 1120 -160 1120 -130 {lab=xa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MX2 l=0.13u w=1.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MX2 l=0.13u w=1.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -100 1150 -100 {lab=vss}
 C {lab_pin.sym} 1150 -100 0 1 {name=l13 lab=vss}
 N 1120 -70 1120 -40 {lab=xb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -10 0 0 {name=MX3 l=0.13u w=1.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -10 0 0 {name=MX3 l=0.13u w=1.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -10 1150 -10 {lab=vss}
 C {lab_pin.sym} 1150 -10 0 1 {name=l14 lab=vss}
 N 1120 20 1120 50 {lab=xc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 0 {name=MX4 l=0.13u w=1.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 0 {name=MX4 l=0.13u w=1.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 80 1150 80 {lab=vss}
 C {lab_pin.sym} 1150 80 0 1 {name=l15 lab=vss}
 N 1120 110 1120 300 {lab=vss}
 T {MX1 to MX4, triode stack with gates on vb2,
 so x sits at a fixed share of M2's overdrive
 and not at the sheet corner (DR14). Four in
-series of 1.8/0.13 um in four fingers each,
+series of 1.84/0.13 um in four fingers each,
 16 times the area of the single device that
-the ratio asks for, against mismatch.} 900 150 0 0 0.2 0.2 {}
+the ratio asks for, against mismatch. The
+width puts x 0.052 V over M1's saturation
+voltage at ss_bcs_cold and ff_cold, the
+least of all corners. Each 0.1 um more lowers
+x by 8 mV and gives M2 as much at its trough.} 900 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -145 0 0 {name=l16 lab=xa}
 C {lab_pin.sym} 1120 -55 0 0 {name=l17 lab=xb}
 C {lab_pin.sym} 1120 35 0 0 {name=l18 lab=xc}
@@ -190,33 +196,25 @@ T {M1R, M1 copy
 at its density,
 1/61} 1500 150 0 0 0.2 0.2 {}
 T {feedback follower} 1660 -800 0 0 0.3 0.3 {}
-N 1680 -660 1680 -600 {lab=vp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -600 0 0 {name=MP4 l=0.5u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1720 -600 0 0 {name=RB4 w=1u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1720 -630 1720 -720 {lab=vdd}
-N 1720 -600 1750 -600 {lab=vdd}
-C {lab_pin.sym} 1750 -600 0 1 {name=l25 lab=vdd}
-T {MP4, 37.5 uA} 1760 -560 0 0 0.2 0.2 {}
+T {RB4, 4.7 k. At 1.08 V it puts
+vb4 0.10 to 0.12 V under vdd,
+so s4 keeps 0.41 V at ss_cold
+at either sheet corner (DR2).} 1760 -545 0 0 0.2 0.2 {}
 N 1720 -570 1720 -450 {lab=vb4}
-N 1720 -450 1720 -400 {lab=vb4}
-N 1720 -400 1720 -330 {lab=vb4}
-N 1680 -400 1720 -400 {lab=vb4}
-N 1680 -400 1680 -300 {lab=vb4}
+N 1720 -450 1720 -330 {lab=vb4}
 N 1720 -450 1780 -450 {lab=vb4}
 N 1780 -450 1820 -450 {lab=vb4}
 C {sg13g2_pr/cap_cmim.sym} 1780 -390 0 0 {name=CD3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 1780 -420 1780 -450 {lab=vb4}
 C {lab_pin.sym} 1780 -360 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -300 0 0 {name=M4R l=0.5u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -300 0 0 {name=MN4 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -300 0 0 {name=l28 lab=iref}
 N 1720 -300 1750 -300 {lab=vss}
 C {lab_pin.sym} 1750 -300 0 1 {name=l27 lab=vss}
-T {M4R, M4 copy,
-1/6.7} 1770 -320 0 0 0.2 0.2 {}
-N 1720 -270 1720 -130 {lab=s4}
-C {lab_pin.sym} 1720 -200 0 0 {name=l28 lab=s4}
-C {sg13g2_pr/rppd.sym} 1720 -100 0 0 {name=RS4 w=0.5u l=24.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 1720 -70 1720 300 {lab=vss}
-T {RS4, s4 at 0.47 V,
-0.41 V at ss_cold (DR2)} 1760 -60 0 0 0.2 0.2 {}
+T {MN4, 24 uA from iref} 1770 -320 0 0 0.2 0.2 {}
+N 1720 -270 1720 300 {lab=vss}
 T {follower sink of M4} 1960 -800 0 0 0.3 0.3 {}
 N 1980 -660 1980 -600 {lab=vp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=MP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
