@@ -285,12 +285,12 @@ foreach {s p o} {-1 p n 1 n p} {
     set w68 [expr {68 * 0.51 + 1.18}]
     set w67 [expr {67 * 0.51 + 1.18}]
     set w25 [expr {25 * 0.51 + 1.18}]
-    set w50 [expr {50 * 0.51 + 1.18}]
+    set w75 [expr {75 * 0.51 + 1.18}]
     offset_via_mos sg13_lv_nmos M1[string toupper $p]_a [expr {$s * ($channel + $w68 / 2.0)}] $yM1T 2 68 -1 1
     offset_via_mos sg13_lv_nmos M1[string toupper $o]_b [expr {$s * ($channel + $w67 / 2.0)}] $yM1B 2 67 [expr {-$s}] $s
     offset_via_mos sg13_lv_pmos M3[string toupper $p]_a [expr {$s * ($channel + $w25 / 2.0)}] $yM3T 3 25 1 -1
     offset_via_mos sg13_lv_pmos M3[string toupper $o]_b [expr {$s * ($channel + $w25 / 2.0)}] $yM3B 3 25 [expr {-$s}] $s
-    offset_via_mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w50 / 2.0)}] $yM2 2 50 $s [expr {-$s}]
+    offset_via_mos sg13_lv_nmos M2[string toupper $p] [expr {$s * ($channel + $w75 / 2.0)}] $yM2 2 75 $s [expr {-$s}]
 }
 
 # Common-mode sense resistors, side by side in the channel
@@ -305,7 +305,7 @@ foreach {s p} {-1 P 1 N} {
     set x2 [expr {$s * [lindex $xcap 2]}]
     # C4 stands 1.5 um out of its column, which halves the sp to sn coupling.
     cap C4${p}_1 [expr {$x0 + $s * 1.5}] [lindex $ycap 0] 30
-    cap C2$p $x1 [lindex $ycap 0] 24
+    cap C2$p $x1 [lindex $ycap 0] 30
     cap C1${p}_1 $x2 [lindex $ycap 0] 30
     cap C1${p}_2 $x1 [lindex $ycap 1] 30
     cap C1${p}_3 $x2 [lindex $ycap 1] 30
@@ -342,12 +342,12 @@ resistor rhigh R3N 9.5 36.0 0.5 1.4
 
 # Feedback follower, its sink and the bias resistors, mirrored
 foreach {s p} {-1 P 1 N} {
-    resistor rppd RD$p [expr {$s * 37.5}] [expr {$yM2 - 0.5}] 4 3.7
+    resistor rppd RD$p [expr {$s * 45.8}] [expr {$yM1B + 0.2}] 4 3.7
     mos sg13_lv_nmos M5$p [expr {$s * 57.0}] $yM2 2 0.5 20
     mos sg13_lv_nmos M4$p [expr {$s * 57.0}] $yM1B 2 0.5 15
-    resistor rppd R5$p [expr {$s * 45.5}] [expr {$yM2 + 2.5}] 1 1.4
-    resistor rppd R2$p [expr {$s * 44.6}] [expr {$yM2 - 1.0}] 2 0.6
-    resistor rhigh R1$p [expr {$s * 70.0}] [expr {$yM2 + 2.0}] 0.5 1.94
+    resistor rppd R5$p [expr {$s * 68.0}] [expr {$yM2 + 2.5}] 1 1.4
+    resistor rppd R2$p [expr {$s * 66.8}] [expr {$yM1B + 1.0}] 2 0.6
+    resistor rhigh R1$p [expr {$s * 71.5}] [expr {$yM2 + 2.0}] 0.5 1.94
     # R4 is ten 24 um segments in series.
     for {set k 0} {$k < 10} {incr k} {
         resistor rhigh R4${p}_$k [expr {$s * (76.0 + 2.9 * $k)}] [expr {$yM2 + 14.0}] 0.5 24
@@ -594,7 +594,7 @@ set y_vb5 0.0
 set y_vb1 0.9
 set y_vb4 1.8
 hwire 5 -57.2 57.2 $y_vb5 0.4
-hwire 5 -70.2 70.2 $y_vb1 0.4
+hwire 5 -71.7 71.7 $y_vb1 0.4
 hwire 5 -102.3 102.3 $y_vb4 0.4
 foreach {s p} {-1 P 1 N} {
     set m4 M4$p
@@ -602,23 +602,22 @@ foreach {s p} {-1 P 1 N} {
     set xs [expr {$s * 47.2}]
 
     # s4: M5 drain, M4 source, R2, C2's bottom plate
+    set r2 R2$p
     strap $m5 0 1 $xs $xs
     stack 3 4 $xs [band_y $m5 1]
-    strap $m4 1 -1 $xs $xs
+    strap $m4 1 -1 $xs [par $r2 cx]
     stack 3 4 $xs [band_y $m4 -1]
-    set yc2 [expr {[lindex $ycap 0] + 12.6}]
+    set yc2 [expr {[lindex $ycap 0] + 15.6}]
     metal 5 [expr {$xs - 0.3}] [expr {$yc2 - 0.1}] [expr {$xs + 0.3}] [expr {$yc2 + 0.85}]
     stack 4 5 $xs [expr {$yc2 + 0.45}]
     vwire 4 $xs [expr {$yc2 + 0.45}] [expr {[band_y $m4 -1] + 0.2}] 0.4
-    set r2 R2$p
+    vwire 3 [par $r2 cx] [band_y $m4 -1] [res_y $r2 -1] 0.4
     res_out $r2 -1 3
-    hwire 3 [par $r2 cx] $xs [res_y $r2 -1] 0.4
-    stack 3 4 $xs [res_y $r2 -1]
 
     # R2 to inp on C2's top plate
     res_out $r2 1 6
     set xr2 [par $r2 cx]
-    metal 6 [expr {$xr2 - 0.82}] [expr {[lindex $ycap 0] + 11.0}] [expr {$xr2 + 0.82}] [res_y $r2 1]
+    metal 6 [expr {$xr2 - 0.82}] [expr {[lindex $ycap 0] + 14.0}] [expr {$xr2 + 0.82}] [res_y $r2 1]
 
     # M5: source to R5, gate to vb5
     set r5 R5$p
@@ -628,26 +627,25 @@ foreach {s p} {-1 P 1 N} {
     vwire 2 [par $m5 cx] $y_vb5 [gate_y $m5 -1] 0.2
     stack 2 5 [par $m5 cx] $y_vb5
 
-    # R5, R2 and RD rings and R5's ground end to the vss spine
-    set vss_x [expr {$s * $vss_spine}]
+    # Ground R5's top end on its ring, and the R5 and R2 rings on M5's and M4's.
     res_out $r5 1 3
-    hwire 3 [par $r5 cx] $vss_x [res_y $r5 1] 0.4
-    stack 3 4 $vss_x [res_y $r5 1]
-    lassign [res_tie $r5 [expr {-$s}]] xt yt
-    hwire 3 $xt $vss_x $yt 0.4
-    stack 3 4 $vss_x $yt
-    set rd RD$p
-    lassign [res_tie $rd $s] xt yt
-    hwire 3 $xt $vss_x $yt 0.4
-    lassign [res_tie $r2 [expr {-$s}]] xt y2
-    metal 3 [expr {$xt + $s * 0.2}] [expr {$y2 - 0.2}] [expr {$vss_x - $s * 0.3}] [expr {$yt + 0.2}]
+    lassign [res_tie $r5 [expr {-$s}] [expr {[res_y $r5 1] - [par $r5 cy]}]] xt yt
+    hwire 3 $xt [par $r5 cx] $yt 0.4
+    set xa [expr {[par $m5 cx] + $s * ([ring_x $m5] - 0.05)}]
+    set xb [expr {[par $r5 cx] - $s * ([res_ring_x $r5] - 0.05)}]
+    metal 1 $xa [expr {[par $r5 cy] - 1.5}] $xb [expr {[par $r5 cy] - 1.1}]
+    set xa [expr {[par $m4 cx] + $s * ([ring_x $m4] - 0.05)}]
+    set xb [expr {[par $r2 cx] - $s * ([res_ring_x $r2] - 0.05)}]
+    metal 1 $xa [expr {[par $r2 cy] - 0.9}] $xb [expr {[par $r2 cy] - 0.5}]
 
-    # RD between sp and vdd
+    # RD between sp and vdd, its ring on the vss spine
+    set rd RD$p
     vwire 3 [par $rd cx] [res_y $rd -1] [band_y M2$p $s] 0.4
     res_out $rd -1 3
-    res_out $rd 1 4
-    vwire 4 [par $rd cx] [res_y $rd 1] $y_vdd 0.4
-    stack 4 5 [par $rd cx] $y_vdd
+    res_out $rd 1 5
+    vwire 5 [par $rd cx] [res_y $rd 1] $y_vdd 0.4
+    lassign [res_tie $rd [expr {-$s}] -2.0] xt yt
+    stack 3 4 $xt $yt
 
     # M4: drain to vdd in metal5, gate to g4
     set xd [expr {$s * 65.5}]
@@ -657,7 +655,9 @@ foreach {s p} {-1 P 1 N} {
     gate_out $m4 1 [expr {$s * 49.5}] 4
 
     # g4: C4's bottom plate, M4's gate, the end of R4
+    # Past the M1 rows g4 steps up, to clear RD's top pad.
     set y_g4 [expr {($yM1B + $yM1T) / 2.0}]
+    set y_g4_out [expr {$y_g4 + 0.85}]
     set xc4 [expr {$s * 30.0}]
     set yc4 [expr {[lindex $ycap 0] + 15.6}]
     metal 5 [expr {$xc4 - 0.3}] [expr {$yc4 - 0.1}] [expr {$xc4 + 0.3}] [expr {$yc4 + 0.85}]
@@ -667,10 +667,11 @@ foreach {s p} {-1 P 1 N} {
     hwire 3 $xc4 [expr {$s * 45.0}] $y_g4 0.4
     stack 3 4 [expr {$s * 45.0}] $y_g4
     set x40 [par R4${p}_0 cx]
-    hwire 4 [expr {$s * 45.0}] $x40 $y_g4 0.4
-    vwire 4 [expr {$s * 49.5}] [gate_y $m4 1] $y_g4 0.4
+    vwire 4 [expr {$s * 45.0}] $y_g4 $y_g4_out 0.4
+    hwire 4 [expr {$s * 45.0}] $x40 $y_g4_out 0.4
+    vwire 4 [expr {$s * 49.5}] [gate_y $m4 1] $y_g4_out 0.4
     res_out R4${p}_0 -1 4
-    vwire 4 $x40 [res_y R4${p}_0 -1] $y_g4 0.4
+    vwire 4 $x40 [res_y R4${p}_0 -1] $y_g4_out 0.4
 
     # R4 segments in series, the far end to vb4
     for {set k 0} {$k < 9} {incr k} {
@@ -805,7 +806,7 @@ foreach {s p} {-1 p 1 n} {
     pin g3$p 3 [expr {$s * 6.0}] $y_g3
     pin x$p 4 [expr {$s * 1.5}] [expr {($yM1T + $yM3B) / 2.0}]
     pin s4$p 4 [expr {$s * 47.2}] [expr {$yM2 - 3.0}]
-    pin g4$p 4 [expr {$s * 60.0}] [expr {($yM1B + $yM1T) / 2.0}]
+    pin g4$p 4 [expr {$s * 60.0}] $y_g4_out
 }
 pin ota 4 0.5 50.0
 pin cm 4 -0.6 [expr {$y_cm + 5.0}]
