@@ -303,8 +303,7 @@ foreach {s p} {-1 P 1 N} {
     set x0 [expr {$s * [lindex $xcap 0]}]
     set x1 [expr {$s * [lindex $xcap 1]}]
     set x2 [expr {$s * [lindex $xcap 2]}]
-    # C4 stands 1.5 um out of its column, which halves the sp to sn coupling.
-    cap C4${p}_1 [expr {$x0 + $s * 1.5}] [lindex $ycap 0] 30
+    cap C4${p}_1 $x0 [lindex $ycap 0] 30
     cap C2$p $x1 [lindex $ycap 0] 30
     cap C1${p}_1 $x2 [lindex $ycap 0] 30
     cap C1${p}_2 $x1 [lindex $ycap 1] 30
@@ -727,11 +726,16 @@ foreach {s p} {-1 P 1 N} {
     vwire 4 $xl [expr {$y0 + 0.45}] [expr {$y1 - 0.45}] 0.4
 
     # sp up to TopMetal1 and down onto C4's top plate
-    set xsp [expr {$s * 34.5}]
+    set xsp [expr {$s * 28.5}]
     set ysp [band_y M2$p $s]
     stack 3 6 $xsp $ysp
-    set xplate [expr {[par C4${p}_1 cx] + $s * 12.3}]
-    metal 6 $xplate [expr {[lindex $ycap 0] + 13.5}] [expr {$xsp + $s * 0.82}] [expr {$ysp + 0.82}]
+    vwire 6 $xsp [expr {[lindex $ycap 0] + 13.5}] [expr {$ysp + 0.82}] 1.64
+
+    # Screen C2's top plate (inp) from C4's (sp) with a vss strip. The 0.8 fF
+    # between the plates would count about 3.5 times over in the pin capacitance.
+    set xshield [expr {[par C4${p}_1 cx] + $s * (14.8 + 1.64 + 0.82)}]
+    vwire 6 $xshield [expr {[lindex $ycap 0] - 14.8}] [expr {$y_vss + 0.82}] 1.64
+    stack 5 6 $xshield $y_vss
 }
 
 # Capacitor plates
@@ -792,8 +796,8 @@ pin vdd 5 0 $y_vdd
 pin vss 5 0 $y_vss
 pin inp 6 [expr {-[lindex $xcap 2]}] 10.0
 pin inn 6 [lindex $xcap 2] 10.0
-pin sp 6 -34.5 [band_y M2P -1]
-pin sn 6 34.5 [band_y M2N 1]
+pin sp 6 -28.5 [band_y M2P -1]
+pin sn 6 28.5 [band_y M2N 1]
 pin vb1 5 0 $y_vb1
 pin vb2 4 0 -30.0
 pin vb4 5 0 $y_vb4
