@@ -140,5 +140,82 @@ fraction of a margin.
        simulates the extracted core at every corner, and a missing extraction
        fails the run. Until then the layout is an open item in
        signoff/pending.
-     - every whole-amplifier bench, after the layout lands
-     - not run: lna_core is not drawn yet (open item lna_core_layout)
+     - every whole-amplifier row of signoff/rampart.toml and
+       signoff/rampart_crossings.toml, through the ``layout`` and
+       ``extracted`` keys of lna_core
+     - signoff run and crossings run, extracted core: every row of rampart.toml met at the four corners but model_gain (not built)
+   * - DR13
+     - The push-pull sink M7 saturates near 0.28 V at ss_cold, so an output
+       at 0.32 V left 0.04 V. With vbf made by a current through rppd, ss MOS
+       with bcs passives at -40 C put the output at 0.22 V and M7 in triode
+       before any signal.
+     - high
+     - vbf comes from a MOS replica of the follower (a copy of M6 over a
+       copy of M7 at vbs), so the output sits at M7's saturation voltage plus
+       0.1 V or more at every corner and crossing.
+     - row dr13_m7_spare (headroom bench) at every corner and crossing; p1db
+       at the crossings
+     - signoff run and crossings run: dr13_m7_spare 0.140 V worst (ss_cold, ss_bcs_cold)
+   * - DR14
+     - vb2 came from M2's replica over rppd, so at ss MOS with bcs passives,
+       1.08 V and 105 C the cascode node x sat at 0.197 V against M1's
+       saturation voltage of 0.212 V.
+     - high
+     - vb2 comes from M2's replica over a stack of triode NMOS with their
+       gates on vb2, so x holds 0.05 V or more over M1's saturation voltage
+       at every corner and crossing.
+     - row dr14_x_spare (headroom bench) at every corner and crossing
+     - signoff run: dr14_x_spare 0.063 V worst (ff_cold); crossings run 0.059 V (ss_bcs_cold)
+   * - DR15
+     - The push-pull trial measured only 15.89 dB of least gain at ss MOS
+       with bcs passives, 1.08 V and 105 C on the schematic, about 15.4 dB
+       once extracted.
+     - high
+     - The crossing is a row of its own with the specification's limit. The
+       push-pull sink and the MOS replicas of DR13 and DR14 are built, and
+       the core's layout keeps its wiring low at sp.
+     - row gain_max of signoff/rampart_crossings.toml
+     - crossings run: gain_max_db 16.46 dB at ss_bcs_hot; signoff run 17.25 dB at ss_hot
+   * - DR16
+     - The crossing rows held only ac, noise and steps, so M7's and M2's
+       headroom and p1db at the crossings were in no row, and vcm reached
+       0.532 and 0.667 V against the 0.54 to 0.66 V that the budgets assumed.
+     - medium
+     - The crossings configuration holds p1db, the headroom rows (M7's
+       spare, x over M1's saturation voltage, M2's drain-source voltage at the
+       trough of a -24 dBm swing over its saturation voltage) and the core's
+       review rules; ``make crossings`` runs loops, start-up and the block
+       benches there and records them in doc/crossings.md.
+     - signoff/rampart_crossings.toml; ``make crossings``
+     - crossings run: dr16_m2_trough -0.028 V at ff_bcs_hot and dr2_vs4 0.371 V at ss_bcs_cold, both open in signoff/pending; make crossings run once, figures in doc/crossings.md
+   * - DR17
+     - The core bench probed @m...[ids], [gm] and [vgs] of the core's
+       devices, which the extraction renumbers, so its four rows would have
+       found no device.
+     - medium
+     - The core and headroom benches take their figures from net voltages,
+       from bench copies of M1, M2, M3 and RD driven by the core's own nets,
+       and from bench currents.
+     - benches/core.sp and benches/headroom.sp on the extracted core
+     - signoff run on the extracted core: dr1 1.38, dr2 0.545 V and 0.409 V, dr11 613 fF, all met
+   * - DR18
+     - R2 ten times too large moves the gain by tenths of a dB, and a model
+       fitted to the faulty blocks follows it, so the model's row could not
+       catch that planted fault.
+     - medium
+     - The circuit fault inside lna_core exchanges the OTA's inputs, in the
+       schematic and in the layout, and is caught by the function row. The
+       model's fault is a slip that the fitted blocks cannot see (C7 from the
+       same side), and comes with the model.
+     - [[fault]] entries of signoff/rampart.toml
+     - signoff run with faults: fault_circuit caught by spec:function (-26.5 dB at tt)
+   * - DR19
+     - Magic writes one transistor a finger, about 600 in the core against
+       17, and the p1db bench could take ten times as long on the extraction.
+     - medium
+     - One extracted p1db run is timed first. The rows simulate Magic's
+       extraction with each transistor's fingers merged into one kit device
+       (layout/merge_fingers.py), which keeps all of Magic's capacitance and
+       matches the schematic.
+     - the time of one p1db run; the time of .ci/run
+     - Magic's finger-by-finger extraction: p1db 9 min 44 s at ss_cold; merged: 70 s
