@@ -16,30 +16,32 @@ Each side has a common-source input M1 with a cascode M2 and a split resistive l
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from the run `signoff run signoff/rampart.toml` of the present sources at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). The worst corner is named. The limits are the specification's.
+Every figure below comes from `signoff run signoff/rampart.toml` of the present sources, with lna_core extracted from its layout (Magic's extraction with each transistor's fingers merged) and the ladder, follower and bias as schematics, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). The worst corner is named. The limits are the specification's.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst figure, extracted core | Where | Status |
 |---|---|---|---|---|
-| Gain of a 1 GHz tone in transient, sel0, tt | at least 16 dB | 19.28 dB | tt | met |
-| Gain of a 1 GHz tone in transient, sel0 | at least 16 dB | 18.34 dB | ss_hot | met |
-| Least gain, 75 MHz to 2.5 GHz, sel0 | at least 16 dB | 15.06 dB (16.68 at tt) | ss_hot | missed, open |
-| Worst S11 of either side, every setting | at most -8 dB | -11.14 dB | ss_hot | met |
-| Worst noise figure, 0.3 to 2.5 GHz, sel0 | at most 5.0 dB | 3.95 dB (3.01 at tt) | ss_hot | met |
-| Worst error of the four 6 dB steps | at most 1 dB | 0.70 dB | ss_hot | met |
-| Worst step error, 30 mismatch samples | at most 1 dB | 0.32 dB | tt | met |
-| Input P1dB, 1 GHz, sel0 | at least -24 dBm | -18.39 dBm | ss_cold | met |
-| Supply power | at most 20 mW | 18.41 mW | tt | met |
-| Phase margin, feedback loop, inputs open | at least 45 deg | 66.4 deg | ss_cold | met |
-| Phase margin, common-mode loop | at least 45 deg | 54.8 deg | ss_cold | met |
-| Least Rollett K, 10 MHz to 10 GHz | above 1 | 14.8 | ff_cold | met |
-| Start-up settling after the supply ramp | at most 10 us | 3.85 us | ss_cold | met |
+| Gain of a 1 GHz tone in transient, sel0, tt | at least 16 dB | 22.53 dB | tt | met |
+| Gain of a 1 GHz tone in transient, sel0 | at least 16 dB | 21.53 dB | ss_hot | met |
+| Least gain, 75 MHz to 2.5 GHz, sel0 | at least 16 dB | 17.25 dB (19.07 at tt) | ss_hot | met |
+| Worst S11 of either side, every setting | at most -8 dB | -9.54 dB | ss_hot | met |
+| Worst noise figure, 0.3 to 2.5 GHz, sel0 | at most 5.0 dB | 4.03 dB | ss_hot | met |
+| Worst error of the four 6 dB steps | at most 1 dB | 0.52 dB | ff_cold | met |
+| Worst step error, 30 mismatch samples | at most 1 dB | 0.43 dB | tt | met |
+| Input P1dB, 1 GHz, sel0 | at least -24 dBm | -19.34 dBm | ss_cold | met |
+| Supply power | at most 20 mW | 18.21 mW | tt | met |
+| Phase margin, feedback loop, inputs open | at least 45 deg | 61.9 deg | ss_cold | met |
+| Phase margin, common-mode loop | at least 45 deg | 54.4 deg | ss_cold | met |
+| Least Rollett K, 10 MHz to 10 GHz | above 1 | 14.1 | ff_cold | met |
+| Start-up settling after the supply ramp | at most 10 us | 3.74 us | ss_cold | met |
 | Model against transistors, gain at 1 GHz | at most 1 dB | none, the model is not built | | open |
-| Least gain, 75 MHz to 2.5 GHz (stretch) | at least 20 dB | 16.68 dB | tt | missed |
-| IIP3, two tones near 1 GHz (stretch) | at least -14 dBm | -9.00 dBm | tt | met |
+| Least gain, 75 MHz to 2.5 GHz (stretch) | at least 20 dB | 19.07 dB | tt | missed |
+| IIP3, two tones near 1 GHz (stretch) | at least -14 dBm | -9.67 dBm | tt | met |
 
-The gain at 1 GHz in the five settings is 19.28, 13.32, 7.36, 1.38 and -4.62 dB at tt (ac bench), and the worst noise figure over 0.3 to 2.5 GHz is 3.01, 6.92, 11.87, 17.42 and 23.30 dB (noise bench), from the same run. The project also holds four rules of its design review as rows on the core testbench, and all four are met: M2 carries 1.38 times the peak signal current at ss_cold, M4's gate-source voltage is 0.545 V and its source sits at 0.409 V at ss_cold, and a pin carries 571 fF at ss_hot.
+The same run holds the design review's rules as rows, all met: M2 carries 1.38 times the peak signal current (ss_cold), VGS4 is 0.545 V and s4 sits at 0.409 V (ss_cold), a pin carries 613 fF (ss_hot), the output sits 0.140 V over M7's saturation voltage (ss_cold), x sits 0.063 V over M1's (ff_cold), and M2 keeps 0.016 V over its saturation voltage at the trough of a -24 dBm swing (ss_hot).
 
-The rows that are not met, and the parts that are not built yet, are listed with their figures in signoff/pending. That list is printed by every `make check`.
+`signoff run signoff/rampart_crossings.toml` runs the same extracted core at five crossings of transistors against passives. Its least gain is 16.46 dB and its worst S11 -8.71 dB (both ss_bcs_hot). Three of its rows are missed and listed in signoff/pending: s4 at 0.371 V (ss_bcs_cold), the pin capacitance at 700.9 fF (ff_bcs_hot) and M2's trough spare at -0.028 V (ff_bcs_hot). `make crossings` records the block benches, loops and start-up at the crossings in doc/crossings.md.
+
+The drawn core (layout/lna_core.tcl, 41,566 um2) passes DRC, LVS and extraction in `signoff run signoff/lna_core.toml`. The rows that are not met, and the parts that are not built yet, are listed in signoff/pending, which every `make check` prints.
 
 ## Pins
 
@@ -47,7 +49,7 @@ The rows that are not met, and the parts that are not built yet, are listed with
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | single supply |
 | inp, inn | input | AC-coupled off chip | RF input, 50 ohm per side, 100 ohm differential |
-| outp, outn | output | 0.3 to 0.6 V DC | RF output into 300 fF per side |
+| outp, outn | output | 0.35 to 0.62 V DC | RF output into 300 fF per side |
 | iref | input | 100 uA into the pin | bias reference |
 | sel0 to sel4 | input | CMOS, one-hot | gain select, sel0 is maximum gain |
 
@@ -57,21 +59,24 @@ With no select high the output is muted, and with two high the gain lies between
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells lna_core, lna_ladder, lna_follower and lna_bias |
+| xschem/ | leaf cells lna_core, lna_ladder, lna_follower and lna_bias, with their symbols |
+| layout/ | the Magic script of lna_core, its resistor layers and the finger merge of its extraction |
 | spice/ | the top level rampart_lna |
 | benches/ | ngspice testbenches, one for each figure group, and one short bench for each block |
 | rampart/ | measurements in Python (loop gain, Rollett K, noise figure, compression, intercept) |
-| signoff/ | the sign-off configuration, its locked limits and the list of open items |
+| signoff/ | the sign-off configurations (whole amplifier, crossings, drawn core), the locked limits and the list of open items |
 | tests/ | pytest tests of the measurements and of the PDK's noise in .noise |
 | doc/ | the design review table and the notes on design failures |
 
 ## Setting up and running
 
-You need xschem, ngspice 45, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and the `signoff` command. `signoff` is a tool that this project needs and does not contain. It runs the testbenches at every corner and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only rows that are listed in signoff/pending.
+You need xschem, ngspice 45, Magic, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and the `signoff` command. `signoff` is a tool that this project needs and does not contain. It runs the testbenches at every corner and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only rows that are listed in signoff/pending.
 
 ```
 make          # netlist the schematics, run tran and ac at tt, print their table
 make check    # the tests, then signoff run on each configuration in signoff/
+make layout   # draw lna_core into build/layout
+make crossings  # block benches, loops and start-up at the crossings, outside CI
 ```
 
 `.ci/run` installs what the build uses and runs `make check`. To run one testbench at one corner while you design, use `signoff sim signoff/rampart.toml BENCH --corner tt`.
