@@ -49,3 +49,7 @@ Per side, the extraction now gives the following wiring (couplings from inp to g
 Three changes were tried and dropped. Exchanging the two x tracks across the axis, so that each gate track runs beside the other side's x, shorts the top-row drain straps, which then cross in the same metal3 band. A 1.5 um gap between M1's gate bar and its guard ring takes 0.6 fF off the pin, but the rings of neighbouring rows then overlap. Fewer and wider fingers on M1 raise its current against its replica in lna_bias, whose fingers are 2.2 um wide: 54 fingers of 5 um raise the core's current at ss_hot from 11.4 to 13.8 mA and the pin capacitance by 18 fF in the model alone.
 
 The x nodes still carry about twice their allowance, nearly all of it inside M1 and M3 and between their strap bands. The margin to dr11 at ss_hot is 2 fF. The largest remaining item is M1's gate-to-drain fringe inside the device (4.4 fF, about 11 fF at the pin). A cross-coupled capacitance from each gate to the other side's x would cancel it, but that is a change to the circuit.
+
+## Wider M2 and C2
+
+With M2 at 75 fingers and C2 at 30 um a side, M2's row reaches 45.4 um from the axis, so RD is placed above its outer end and R2, R5 and R1 beside the follower. The larger C2 brought its top plate (inp) within 5.9 um of C4's (sp), and the 0.8 fF between them costs about 3.5 fF at the pin at ff_bcs_hot. A vss strip in TopMetal1 now screens the two plates, and C4 is back in its column. The extraction then gives 95.7 fF on each x (19.8 fF of it to sp, from the extra fingers), 37.4 fF on sp, 32.5 fF on inp, 79.3 fF on g1p and 66.9 fF on g3p. At ss_hot the core bench reads 612.7 fF at the pin and the ac bench 17.25 dB of least gain with an S11 of -9.54 dB. At the ff_bcs_hot crossing the pin reads 700.9 fF, against 704.4 fF without the screen.
