@@ -165,7 +165,7 @@ fraction of a margin.
        gates on vb2, so x holds 0.05 V or more over M1's saturation voltage
        at every corner and crossing.
      - row dr14_x_spare (headroom bench) at every corner and crossing
-     - signoff run: dr14_x_spare 0.063 V worst (ff_cold); crossings run 0.059 V (ss_bcs_cold)
+     - signoff run: dr14_x_spare 0.052 V worst (ff_cold); crossings run 0.052 V (ss_bcs_cold)
    * - DR15
      - The push-pull trial measured only 15.89 dB of least gain at ss MOS
        with bcs passives, 1.08 V and 105 C on the schematic, about 15.4 dB
@@ -175,7 +175,7 @@ fraction of a margin.
        push-pull sink and the MOS replicas of DR13 and DR14 are built, and
        the core's layout keeps its wiring low at sp.
      - row gain_max of signoff/rampart_crossings.toml
-     - crossings run: gain_max_db 16.46 dB at ss_bcs_hot; signoff run 17.25 dB at ss_hot
+     - crossings run: gain_max_db 16.43 dB at ss_bcs_hot; signoff run 17.22 dB at ss_hot
    * - DR16
      - The crossing rows held only ac, noise and steps, so M7's and M2's
        headroom and p1db at the crossings were in no row, and vcm reached
@@ -187,7 +187,7 @@ fraction of a margin.
        review rules; ``make crossings`` runs loops, start-up and the block
        benches there and records them in doc/crossings.md.
      - signoff/rampart_crossings.toml; ``make crossings``
-     - crossings run: dr16_m2_trough -0.028 V at ff_bcs_hot and dr2_vs4 0.371 V at ss_bcs_cold, both open in signoff/pending; make crossings run once, figures in doc/crossings.md
+     - crossings run: dr16_m2_trough -0.017 V at ff_bcs_hot, open in signoff/pending; dr2_vs4 0.432 V and dr11 695 fF met; make crossings run once, before the last bias retune, figures in doc/crossings.md
    * - DR17
      - The core bench probed @m...[ids], [gm] and [vgs] of the core's
        devices, which the extraction renumbers, so its four rows would have
@@ -197,7 +197,7 @@ fraction of a margin.
        from bench copies of M1, M2, M3 and RD driven by the core's own nets,
        and from bench currents.
      - benches/core.sp and benches/headroom.sp on the extracted core
-     - signoff run on the extracted core: dr1 1.38, dr2 0.545 V and 0.409 V, dr11 613 fF, all met
+     - signoff run on the extracted core: dr1 1.38, dr2 0.546 V and 0.413 V, dr11 612 fF, all met
    * - DR18
      - R2 ten times too large moves the gain by tenths of a dB, and a model
        fitted to the faulty blocks follows it, so the model's row could not

@@ -22,8 +22,8 @@ Every figure below comes from `signoff run signoff/rampart.toml` of the present 
 |---|---|---|---|---|
 | Gain of a 1 GHz tone in transient, sel0, tt | at least 16 dB | 22.53 dB | tt | met |
 | Gain of a 1 GHz tone in transient, sel0 | at least 16 dB | 21.53 dB | ss_hot | met |
-| Least gain, 75 MHz to 2.5 GHz, sel0 | at least 16 dB | 17.25 dB (19.07 at tt) | ss_hot | met |
-| Worst S11 of either side, every setting | at most -8 dB | -9.54 dB | ss_hot | met |
+| Least gain, 75 MHz to 2.5 GHz, sel0 | at least 16 dB | 17.22 dB | ss_hot | met |
+| Worst S11 of either side, every setting | at most -8 dB | -9.53 dB | ss_hot | met |
 | Worst noise figure, 0.3 to 2.5 GHz, sel0 | at most 5.0 dB | 4.03 dB | ss_hot | met |
 | Worst error of the four 6 dB steps | at most 1 dB | 0.52 dB | ff_cold | met |
 | Worst step error, 30 mismatch samples | at most 1 dB | 0.43 dB | tt | met |
@@ -34,12 +34,12 @@ Every figure below comes from `signoff run signoff/rampart.toml` of the present 
 | Least Rollett K, 10 MHz to 10 GHz | above 1 | 14.1 | ff_cold | met |
 | Start-up settling after the supply ramp | at most 10 us | 3.74 us | ss_cold | met |
 | Model against transistors, gain at 1 GHz | at most 1 dB | none, the model is not built | | open |
-| Least gain, 75 MHz to 2.5 GHz (stretch) | at least 20 dB | 19.07 dB | tt | missed |
+| Least gain, 75 MHz to 2.5 GHz (stretch) | at least 20 dB | 19.02 dB | tt | missed |
 | IIP3, two tones near 1 GHz (stretch) | at least -14 dBm | -9.67 dBm | tt | met |
 
-The same run holds the design review's rules as rows, all met: M2 carries 1.38 times the peak signal current (ss_cold), VGS4 is 0.545 V and s4 sits at 0.409 V (ss_cold), a pin carries 613 fF (ss_hot), the output sits 0.140 V over M7's saturation voltage (ss_cold), x sits 0.063 V over M1's (ff_cold), and M2 keeps 0.016 V over its saturation voltage at the trough of a -24 dBm swing (ss_hot).
+The same run holds the design review's rules as rows, all met: M2 carries 1.38 times the peak signal current (ss_cold), VGS4 is 0.546 V and s4 sits at 0.413 V (ss_cold), a pin carries 612 fF (ss_hot), the output sits 0.140 V over M7's saturation voltage (ss_cold), x sits 0.052 V over M1's (ff_cold), and M2 keeps 0.024 V over its saturation voltage at the trough of a -24 dBm swing (ss_hot). The gain, S11, stretch and review rows come from the run after the last retune of lna_bias (vb2 for the wider M2, vb4 set down from vdd); the other rows come from the run just before it, on the same core and layout.
 
-`signoff run signoff/rampart_crossings.toml` runs the same extracted core at five crossings of transistors against passives. Its least gain is 16.46 dB and its worst S11 -8.71 dB (both ss_bcs_hot). Three of its rows are missed and listed in signoff/pending: s4 at 0.371 V (ss_bcs_cold), the pin capacitance at 700.9 fF (ff_bcs_hot) and M2's trough spare at -0.028 V (ff_bcs_hot). `make crossings` records the block benches, loops and start-up at the crossings in doc/crossings.md.
+`signoff run signoff/rampart_crossings.toml` runs the same extracted core at five crossings of transistors against passives. Its least gain is 16.43 dB and its worst S11 -8.78 dB (both ss_bcs_hot). One of its rows is missed and listed in signoff/pending: M2's trough spare at -0.017 V (ff_bcs_hot). `make crossings` records the block benches, loops and start-up at the crossings in doc/crossings.md, from a run made before the last changes to M2, C2 and lna_bias.
 
 The drawn core (layout/lna_core.tcl, 41,566 um2) passes DRC, LVS and extraction in `signoff run signoff/lna_core.toml`. The rows that are not met, and the parts that are not built yet, are listed in signoff/pending, which every `make check` prints.
 
