@@ -54,6 +54,8 @@ let vds2 = min(v(xdut.sp) - v(xdut.xcore.xp), v(xdut.sn) - v(xdut.xcore.xn))
 echo "x_spare_v = $&xspare"
 let vdsat2 = max(@n.xm2pcopy.nsg13_lv_nmos[vdss], @n.xm2ncopy.nsg13_lv_nmos[vdss])
 echo "m2_vds_dc_v = $&vds2"
+echo "m2_vdsat_v = $&vdsat2"
+set m2_vdsat = $&vdsat2
 
 * follower sinks over their saturation voltage, worse side
 let sparep7 = v(outp) - @n.xdut.xfollowerp.xm7.nsg13_lv_nmos[vdss]
@@ -62,8 +64,6 @@ let m7spare = min(sparep7, sparen7)
 let outdc = max(v(outp), v(outn))
 echo "m7_spare_v = $&m7spare"
 echo "out_dc_v = $&outdc"
-echo "m2_vdsat_v = $&vdsat2"
-set m2_vdsat = $&vdsat2
 
 * M2's drain-source voltage at the trough of the swing, after 8 ns to settle
 tran 5p 13n 0 5p
