@@ -78,3 +78,41 @@ def band(x, y, low, high):
     inside = (x > low) & (x < high)
     return (np.concatenate(([low], x[inside], [high])),
             np.concatenate(([at(low)], y[inside], [at(high)])))
+
+
+def read_point(path, names=()):
+    """Read a one-row wrdata file, as an operating point writes it.
+
+    A complex value is written as two columns under the same name.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasurementError(f"{path}: {len(lines) - 1} rows where one is expected")
+    header, row = lines
+    if len(row) != len(header):
+        raise MeasurementError(f"{path}: the row does not match the {len(header)} names of the header")
+    try:
+        values = [float(value) for value in row]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number ({error})") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{path}: the row holds nan or inf")
+
+    # pair the columns of complex values
+    point, column = {}, 0
+    while column < len(header):
+        name = header[column]
+        if column + 1 < len(header) and header[column + 1] == name:
+            point[name] = values[column] + 1j * values[column + 1]
+            column += 2
+        else:
+            point[name] = values[column]
+            column += 1
+
+    missing = [name for name in names if name not in point]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+    return point
