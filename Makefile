@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check test signoff crossings clean layout layout-png extraction
+.PHONY: all netlists check test signoff crossings model-records clean layout layout-png extraction
 
 # run the main benches at typical and show signoff's tables
 # A missed row makes signoff sim exit 1, so both benches run before the status is returned.
@@ -79,6 +79,20 @@ crossings: netlists extraction
 	done > build/crossings.log 2>&1; \
 	cat build/crossings.log; \
 	$(PYTHON) -m rampart.record build/crossings.log doc/crossings.md "Block benches at the crossings" "$(CROSSING_BENCHES)" "$(CROSSINGS)" || exit 1; \
+	exit $$status
+
+# fit the model at the four corners and five crossings and record it, outside CI
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+model-records: netlists extraction
+	@status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/rampart.toml model --corner $$corner --out build/signoff/model_$$corner || status=1; \
+	done; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/rampart_crossings.toml model --corner $$corner --out build/signoff/model_$$corner || status=1; \
+	done; \
+	$(PYTHON) -m rampart.model_record doc/model_records.md \
+	  $(foreach corner,$(MODEL_CORNERS) $(CROSSINGS),$(corner)=build/signoff/model_$(corner)/spec/model/$(corner)) || exit 1; \
 	exit $$status
 
 clean:

@@ -1,8 +1,10 @@
 """Model bench: block fits and the model against the whole amplifier."""
 
+import json
 import os
 import subprocess
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -308,6 +310,13 @@ def transistor_gain_db(folder, freq):
     return float(np.interp(np.log(freq), np.log(table["frequency"].real), magnitude))
 
 
+def worst(curves, pick=max):
+    """The worst value over several curves, max for reflection and min for gain."""
+    if not curves:
+        raise MeasurementError("no curve to pick a worst from")
+    return pick(pick(np.asarray(curve)) for curve in curves)
+
+
 def model_figures(stage, ladder, follower, temp_c):
     """The model's own figures, and its gain and noise over the band per setting."""
     sweep = np.unique(np.concatenate([np.geomspace(*BAND, 61), [SPOT]]))
@@ -322,7 +331,7 @@ def model_figures(stage, ladder, follower, temp_c):
         nf = model.noise_figure(stage, sweep, av, r_post, post_gain, temp_c=temp_c)
         gain_db = 20 * np.log10(np.abs(gain))
         figures[f"model_gain_1g_sel{setting}_db"] = gain_db[spot]
-        worst_s11.append(s11.max())
+        worst_s11.append(s11)
         if setting == 0:
             figures["model_gain_min_db"] = gain_db.min()
             figures["model_nf_1g_db"] = nf[spot]
@@ -330,7 +339,7 @@ def model_figures(stage, ladder, follower, temp_c):
             figures["model_zin_1g_ohm"] = abs(zin[spot])
             figures["model_p1db_dbm"] = model.input_p1db_dbm(stage, av[spot], zin[spot])
         record += [(setting, f, g, n, r) for f, g, n, r in zip(sweep, gain_db, nf, s11)]
-    figures["model_s11_worst_db"] = max(worst_s11)
+    figures["model_s11_worst_db"] = worst(worst_s11, max)
     taps, rm = model.ladder_taps(ladder.r_unit)
     figures["model_ladder_rm_ohm"] = rm
     figures["model_ladder_tap4_db"] = 20 * np.log10(taps[4])
@@ -390,6 +399,10 @@ def main():
     except (MeasurementError, OSError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+
+    # keep the fitted blocks for the records
+    (folder / "model_parameters.json").write_text(json.dumps(
+        {"stage": asdict(stage), "ladder": asdict(ladder), "follower": asdict(follower), "temp_c": temp_c}, indent=1))
 
     # write the model's record over settings and frequencies
     with open(folder / "model_record.csv", "w") as table:

@@ -233,6 +233,13 @@ def compressed_gain(stage, amplitude, steps=512):
 
 def input_p1db_dbm(stage, av, zin):
     """Available power from the 100 ohm source at which the gain falls 1 dB."""
+    pin_side = swing_at_p1db(stage) / abs(av)
+    source_diff = 2 * pin_side * abs((zin + SOURCE_OHM) / zin)
+    return 10 * np.log10(source_diff ** 2 / (8 * 2 * SOURCE_OHM) / 1e-3)
+
+
+def swing_at_p1db(stage):
+    """Peak linear swing per side at sp where the differential gain has fallen 1 dB."""
     if stage.spare <= 0:
         raise MeasurementError(f"sp has no spare over M2's saturation ({stage.spare:.3g} V)")
     low, high = 1e-4, 10.0
@@ -242,6 +249,26 @@ def input_p1db_dbm(stage, av, zin):
             low = middle
         else:
             high = middle
-    pin_side = low / abs(av)
+    return low
+
+
+def iip3_dbm(stage, ladder, follower, center, spacing):
+    """Two-tone IIP3 at sp's cubic, with the linear chain at the tones and the product.
+
+    The stage's compression is taken as a cubic y = x - k x^3 with the same
+    1 dB swing as the trough limiter, so k = 0.145 / swing^2. The product at
+    2 f1 - f2 reaches the output through the ladder and the follower at its
+    own frequency, which is what makes the intercept move with the spacing.
+    The model holds no memory at the spacing itself (bias and the
+    common-mode loop), so it cannot show a product that they would add.
+    """
+    low, high, product = center - spacing / 2, center + spacing / 2, center - 1.5 * spacing
+    cubic = 0.145 / swing_at_p1db(stage) ** 2
+    av, gain, _ = chain(stage, ladder, follower, [low, high, product], 0)
+    post = gain / av
+    tone = abs(av[0] * post[0])
+    intermod = 0.75 * cubic * abs(av[0]) ** 2 * abs(av[1]) * abs(post[2])
+    pin_side = np.sqrt(tone / intermod)
+    zin = pin_impedance(stage, low, av[0])
     source_diff = 2 * pin_side * abs((zin + SOURCE_OHM) / zin)
     return 10 * np.log10(source_diff ** 2 / (8 * 2 * SOURCE_OHM) / 1e-3)
