@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check test signoff crossings clean layout layout-png extraction
+.PHONY: all netlists check test signoff crossings clean layout layout-png extraction datasheet
 
 # run the main benches at typical and show signoff's tables
 # A missed row makes signoff sim exit 1, so both benches run before the status is returned.
@@ -80,6 +80,10 @@ crossings: netlists extraction
 	cat build/crossings.log; \
 	$(PYTHON) -m rampart.record build/crossings.log doc/crossings.md "Block benches at the crossings" "$(CROSSING_BENCHES)" "$(CROSSINGS)" || exit 1; \
 	exit $$status
+
+# write doc/datasheet.md and its plots from the runs that make signoff left in build/signoff
+datasheet:
+	$(PYTHON) -m rampart.datasheet build/signoff
 
 clean:
 	rm -rf build

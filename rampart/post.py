@@ -26,18 +26,21 @@ def tran(folder):
     return {"gain_db": 20 * np.log10(gain)}
 
 
+def ac_curves(folder, setting):
+    """Frequency, gain in dB and each side's S11 in dB of one setting's AC table."""
+    table = read_table(folder / f"ac_sel{setting}", ["frequency", "gain", "zp", "zn"])
+    return table["frequency"], 20 * np.log10(np.abs(table["gain"])), s11_db(table["zp"]), s11_db(table["zn"])
+
+
 def ac(folder):
     figures, worst = {}, []
     for setting in SETTINGS:
-        table = read_table(folder / f"ac_sel{setting}", ["frequency", "gain", "zp", "zn"])
-        freq = table["frequency"]
-        _, gain = band(freq, 20 * np.log10(np.abs(table["gain"])), *BAND)
-        _, match_p = band(freq, s11_db(table["zp"]), *BAND)
-        _, match_n = band(freq, s11_db(table["zn"]), *BAND)
-        worst.append(max(match_p.max(), match_n.max()))
+        freq, gain_db, match_p, match_n = ac_curves(folder, setting)
+        _, gain = band(freq, gain_db, *BAND)
+        worst.append(max(band(freq, match_p, *BAND)[1].max(), band(freq, match_n, *BAND)[1].max()))
         if setting == 0:
             figures["gain_max_db"] = gain.min()
-        figures[f"gain_1g_sel{setting}_db"] = np.interp(np.log(1e9), np.log(freq), 20 * np.log10(np.abs(table["gain"])))
+        figures[f"gain_1g_sel{setting}_db"] = np.interp(np.log(1e9), np.log(freq), gain_db)
     figures["s11_worst_db"] = max(worst)
     return figures
 
@@ -68,16 +71,22 @@ def interpolate(freq, sweep, values):
     return np.interp(points, logs, values.real) + 1j * np.interp(points, logs, values.imag)
 
 
+def noise_curve(folder, setting):
+    """Frequency and noise figure in dB of one setting's noise tables."""
+    output = read_table(folder / f"noise_sel{setting}", ["frequency", "onoise"])
+    gain_p = read_table(folder / f"gainp_sel{setting}", ["frequency", "gainp"])
+    gain_n = read_table(folder / f"gainn_sel{setting}", ["frequency", "gainn"])
+
+    # noise and AC place their points a little apart
+    freq = output["frequency"]
+    transfers = [interpolate(freq, table["frequency"], table[name]) for table, name in ((gain_p, "gainp"), (gain_n, "gainn"))]
+    return freq, noise_figure_db(output["onoise"], *transfers)
+
+
 def noise(folder):
     figures = {}
     for setting in SETTINGS:
-        output = read_table(folder / f"noise_sel{setting}", ["frequency", "onoise"])
-        gain_p = read_table(folder / f"gainp_sel{setting}", ["frequency", "gainp"])
-        gain_n = read_table(folder / f"gainn_sel{setting}", ["frequency", "gainn"])
-        # noise and AC place their points a little apart
-        freq = output["frequency"]
-        transfers = [interpolate(freq, table["frequency"], table[name]) for table, name in ((gain_p, "gainp"), (gain_n, "gainn"))]
-        figure = noise_figure_db(output["onoise"], *transfers)
+        freq, figure = noise_curve(folder, setting)
         worst = band(freq, figure, *NOISE_BAND)[1].max()
         figures["nf_max_db" if setting == 0 else f"nf_max_sel{setting}_db"] = worst
     return figures
