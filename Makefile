@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check test signoff crossings model-records clean layout layout-png extraction
+.PHONY: all netlists check test signoff crossings model-records clean layout layout-png extraction datasheet
 
 # run the main benches at typical and show signoff's tables
 # A missed row makes signoff sim exit 1, so both benches run before the status is returned.
@@ -94,6 +94,10 @@ model-records: netlists extraction
 	$(PYTHON) -m rampart.model_record doc/model_records.md \
 	  $(foreach corner,$(MODEL_CORNERS) $(CROSSINGS),$(corner)=build/signoff/model_$(corner)/spec/model/$(corner)) || exit 1; \
 	exit $$status
+
+# write doc/datasheet.md and its plots from the runs that make signoff left in build/signoff
+datasheet:
+	$(PYTHON) -m rampart.datasheet build/signoff
 
 clean:
 	rm -rf build
