@@ -16,32 +16,34 @@ Each side has a common-source input M1 with a cascode M2 and a split resistive l
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rampart.toml` of the present sources, with lna_core extracted from its layout (Magic's extraction with each transistor's fingers merged) and the ladder, follower and bias as schematics, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). The worst corner is named. The limits are the specification's.
+Every figure below comes from `signoff run signoff/rampart.toml` at commit 340f7e2, which ended SIGNOFF PASS. lna_core is extracted from its layout there (Magic's extraction with each transistor's fingers merged), and the ladder, follower and bias are schematics. The run covers the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), and the worst corner is named. The limits are the specification's. doc/datasheet.md gives min, typ and max of the same run.
 
 | Row | Limit | Worst figure, extracted core | Where | Status |
 |---|---|---|---|---|
-| Gain of a 1 GHz tone in transient, sel0, tt | at least 16 dB | 22.53 dB | tt | met |
-| Gain of a 1 GHz tone in transient, sel0 | at least 16 dB | 21.53 dB | ss_hot | met |
+| Gain of a 1 GHz tone in transient, sel0, tt | at least 16 dB | 22.49 dB | tt | met |
+| Gain of a 1 GHz tone in transient, sel0 | at least 16 dB | 21.50 dB | ss_hot | met |
 | Least gain, 75 MHz to 2.5 GHz, sel0 | at least 16 dB | 17.22 dB | ss_hot | met |
 | Worst S11 of either side, every setting | at most -8 dB | -9.53 dB | ss_hot | met |
-| Worst noise figure, 0.3 to 2.5 GHz, sel0 | at most 5.0 dB | 4.03 dB | ss_hot | met |
+| Worst noise figure, 0.3 to 2.5 GHz, sel0 | at most 5.0 dB | 4.04 dB | ss_hot | met |
 | Worst error of the four 6 dB steps | at most 1 dB | 0.52 dB | ff_cold | met |
-| Worst step error, 30 mismatch samples | at most 1 dB | 0.43 dB | tt | met |
-| Input P1dB, 1 GHz, sel0 | at least -24 dBm | -19.34 dBm | ss_cold | met |
+| Worst step error, 30 mismatch samples | at most 1 dB | 0.44 dB | tt | met |
+| Input P1dB, 1 GHz, sel0 | at least -24 dBm | -19.32 dBm | ss_cold | met |
 | Supply power | at most 20 mW | 18.21 mW | tt | met |
 | Phase margin, feedback loop, inputs open | at least 45 deg | 61.9 deg | ss_cold | met |
 | Phase margin, common-mode loop | at least 45 deg | 54.4 deg | ss_cold | met |
 | Least Rollett K, 10 MHz to 10 GHz | above 1 | 14.1 | ff_cold | met |
-| Start-up settling after the supply ramp | at most 10 us | 3.74 us | ss_cold | met |
-| Model against transistors, gain at 1 GHz | at most 1 dB | none, the model is not built | | open |
+| Start-up settling after the supply ramp | at most 10 us | 3.71 us | ss_cold | met |
+| Model against transistors, gain at 1 GHz | at most 1 dB | 0.18 dB | ss_cold | met |
 | Least gain, 75 MHz to 2.5 GHz (stretch) | at least 20 dB | 19.02 dB | tt | missed |
-| IIP3, two tones near 1 GHz (stretch) | at least -14 dBm | -9.67 dBm | tt | met |
+| IIP3, two tones near 1 GHz (stretch) | at least -14 dBm | -9.55 dBm | tt | met |
 
-The same run holds the design review's rules as rows, all met: M2 carries 1.38 times the peak signal current (ss_cold), VGS4 is 0.546 V and s4 sits at 0.413 V (ss_cold), a pin carries 612 fF (ss_hot), the output sits 0.140 V over M7's saturation voltage (ss_cold), x sits 0.052 V over M1's (ff_cold), and M2 keeps 0.024 V over its saturation voltage at the trough of a -24 dBm swing (ss_hot). The gain, S11, stretch and review rows come from the run after the last retune of lna_bias (vb2 for the wider M2, vb4 set down from vdd); the other rows come from the run just before it, on the same core and layout.
+The same run holds the design review's rules as rows, all met: M2 carries 1.39 times the peak signal current (ss_cold), VGS4 is 0.546 V and s4 sits at 0.413 V (ss_cold), a pin carries 612 fF (ss_hot), the output sits 0.140 V over M7's saturation voltage (ss_cold), x sits 0.052 V over M1's (ff_cold), and M2 keeps 0.024 V over its saturation voltage at the trough of a -24 dBm swing (ss_hot). Both planted circuit faults are caught: the OTA's inputs exchanged inside lna_core fail the function row (-25.9 dB at ff_cold), and C7 taken from its own side in the top level fails the model's row (10.5 dB at tt).
 
-`signoff run signoff/rampart_crossings.toml` runs the same extracted core at five crossings of transistors against passives. Its least gain is 16.43 dB and its worst S11 -8.78 dB (both ss_bcs_hot). One of its rows is missed and listed in signoff/pending: M2's trough spare at -0.017 V (ff_bcs_hot). `make crossings` records the block benches, loops and start-up at the crossings in doc/crossings.md, from a run made before the last changes to M2, C2 and lna_bias.
+The model (rampart/model.py) is fitted at each corner to block runs of the extracted core, the ladder's parts and the follower pair, made by the model bench (rampart/fit.py). Its maximum gain at 1 GHz is within 0.11 to 0.18 dB of the whole amplifier at the four corners, and within 0.11 to 0.15 dB at the five crossings (doc/model_records.md, made by `make model-records`). Its S11, noise figure and compression are coarser and are printed as the model's own figures beside the transistors'.
 
-The drawn core (layout/lna_core.tcl, 41,566 um2) passes DRC, LVS and extraction in `signoff run signoff/lna_core.toml`. The rows that are not met, and the parts that are not built yet, are listed in signoff/pending, which every `make check` prints.
+`signoff run signoff/rampart_crossings.toml` runs the same extracted core at five crossings of transistors against passives. Its least gain is 16.43 dB and its worst S11 -8.78 dB (both ss_bcs_hot). One of its rows is missed and listed in signoff/pending: M2's trough spare at -0.017 V (ff_bcs_hot). `make crossings` records the block benches, loops and start-up at the crossings in doc/crossings.md.
+
+The drawn core (layout/lna_core.tcl, 41,566 um2) passes DRC, LVS and extraction in `signoff run signoff/lna_core.toml`, which ended SIGNOFF PASS at the same commit, and its layout fault (a via left out) is caught by LVS. The rows that are not met are listed in signoff/pending, which every `make check` prints.
 
 ## Pins
 
@@ -63,10 +65,10 @@ With no select high the output is muted, and with two high the gain lies between
 | layout/ | the Magic script of lna_core, its resistor layers and the finger merge of its extraction |
 | spice/ | the top level rampart_lna |
 | benches/ | ngspice testbenches, one for each figure group, and one short bench for each block |
-| rampart/ | measurements in Python (loop gain, Rollett K, noise figure, compression, intercept) |
+| rampart/ | the behavioural model and its fitting bench, measurements in Python (loop gain, Rollett K, noise figure, compression, intercept), the records and the datasheet generator |
 | signoff/ | the sign-off configurations (whole amplifier, crossings, drawn core), the locked limits and the list of open items |
 | tests/ | pytest tests of the measurements and of the PDK's noise in .noise |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the datasheet, the design review table, the records of the crossings and the model, and the notes on design failures |
 
 ## Setting up and running
 
@@ -77,6 +79,8 @@ make          # netlist the schematics, run tran and ac at tt, print their table
 make check    # the tests, then signoff run on each configuration in signoff/
 make layout   # draw lna_core into build/layout
 make crossings  # block benches, loops and start-up at the crossings, outside CI
+make model-records  # the model at the corners and crossings, with IIP3 against tone spacing
+make datasheet  # doc/datasheet.md and its plots from the runs in build/signoff
 ```
 
 `.ci/run` installs what the build uses and runs `make check`. To run one testbench at one corner while you design, use `signoff sim signoff/rampart.toml BENCH --corner tt`.
