@@ -143,7 +143,7 @@ fraction of a margin.
      - every whole-amplifier row of signoff/rampart.toml and
        signoff/rampart_crossings.toml, through the ``layout`` and
        ``extracted`` keys of lna_core
-     - signoff run and crossings run, extracted core: every row of rampart.toml met at the four corners but model_gain (not built)
+     - signoff run of signoff/rampart.toml at commit 340f7e2, extracted core: every row met at the four corners, SIGNOFF PASS; the crossings run misses only dr16_m2_trough (signoff/pending)
    * - DR13
      - The push-pull sink M7 saturates near 0.28 V at ss_cold, so an output
        at 0.32 V left 0.04 V. With vbf made by a current through rppd, ss MOS
@@ -208,7 +208,10 @@ fraction of a margin.
        model's fault is a slip that the fitted blocks cannot see (C7 from the
        same side), and comes with the model.
      - [[fault]] entries of signoff/rampart.toml
-     - signoff run with faults: fault_circuit caught by spec:function (-26.5 dB at tt)
+     - signoff run of signoff/rampart.toml at commit 340f7e2: fault_circuit
+       caught by spec:function (-25.9 dB at ff_cold), fault_circuit_model
+       (tests/faults/top_c7_same_side.patch) caught by spec:model_gain (error
+       10.0 to 10.5 dB at the four corners, against 0.11 to 0.18 dB without it)
    * - DR19
      - Magic writes one transistor a finger, about 600 in the core against
        17, and the p1db bench could take ten times as long on the extraction.

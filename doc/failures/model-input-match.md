@@ -1,0 +1,5 @@
+# Model's input match
+
+The first fit of the input admittance took the feedback path as a plain resistance, Yin = (1 - Av) / Rf + j w Cin. At tt (model bench, `signoff sim signoff/rampart.toml model --corner tt`) it gave Rf = 480 ohm and Cin = 1.7 pF, and the model's worst S11 was -5.4 dB against -14.2 dB from the ac bench. The fit was poor above 1 GHz (Zin 54 ohm at 2.5 GHz against 40 ohm), because C2 across R2 (1.35 pF on 113 ohm) puts a zero near 1 GHz in the feedback path, and M4's gain from sp to s4 is well below 1 (C4's divider and body effect).
+
+The fit now takes Rf = 1/gm4 + R2 || C2, with R2 and C2 from bench copies of the drawn parts, and a gain beta of M4, fitted with gm4 and Cin by least squares over both loads. The same run gives gm4 = 4.8 mS, beta = 0.57 and a worst S11 of -11.9 dB. A pole in M4's output impedance added nothing and was dropped. The remaining gap of about 2 dB, always pessimistic, is recorded in doc/model.md.
