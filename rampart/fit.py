@@ -2,7 +2,6 @@
 
 import json
 import os
-import subprocess
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -11,7 +10,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from rampart import model
-from rampart.tables import MeasurementError, band, read_point, read_table
+from rampart.batch import run_ngspice, signoff_paths
+from rampart.tables import MeasurementError, read_point, read_table
 
 TOP = Path("spice/rampart_lna.spice")
 SWEEP = "dec 20 50meg 3g"
@@ -356,15 +356,6 @@ def parameters(stage, ladder, follower):
             "model_follower_gm7x_ms": follower.gm7x * 1e3, "model_follower_rout_ohm": 1 / follower.g_out}
 
 
-def run_ngspice(deck_path, folder):
-    """Run one deck in batch mode; fail on a non-zero exit or an error line."""
-    log_path = deck_path.with_suffix(".log")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    errors = [line for line in log_path.read_text().splitlines() if line.lower().startswith("error")]
-    if status != 0 or errors:
-        raise MeasurementError(f"{deck_path.name}: ngspice failed ({errors[0] if errors else f'exit {status}'}), see {log_path}")
-
 
 DECKS = {"stage": stage_deck, "ladder": ladder_deck, "follower": follower_deck, "whole": whole_deck}
 
@@ -379,11 +370,9 @@ def simulate(header, netlist, folder):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+        header, netlist, folder = signoff_paths()
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         temp_c = float(os.environ.get("SIGNOFF_TEMP", ""))

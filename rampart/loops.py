@@ -1,12 +1,11 @@
 """Phase margins of the feedback and common-mode loops."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from rampart.batch import run_ngspice, signoff_paths
 from rampart.loopgain import phase_margin, tian_loop_gain
 from rampart.netlist import netlist_cells, read_subcircuits, split_net, write_subcircuit
 from rampart.tables import MeasurementError, read_table
@@ -156,23 +155,12 @@ def summary(folder, mode):
             "peak_gain_db": max(peak), "ugf_mhz": max(unity) / 1e6 if unity else None}
 
 
-def run_ngspice(deck_path, folder):
-    """Run one deck in batch mode; fail on a non-zero exit or an error line."""
-    log_path = deck_path.with_suffix(".log")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    errors = [line for line in log_path.read_text().splitlines() if line.lower().startswith("error")]
-    if status != 0 or errors:
-        raise MeasurementError(f"{deck_path.name}: ngspice failed ({errors[0] if errors else f'exit {status}'}), see {log_path}")
-
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"loops: {missing} is not set", file=sys.stderr)
+        header, netlist, folder = signoff_paths()
+    except MeasurementError as error:
+        print(f"loops: {error}", file=sys.stderr)
         return 2
 
     try:

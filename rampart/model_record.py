@@ -11,7 +11,7 @@ from rampart import model
 from rampart.record import source_version
 from rampart.tables import MeasurementError
 
-SPOTS = (75e6, 300e6, 1e9, 2e9, 2.5e9)
+SPOTS = (75e6, 150e6, 300e6, 500e6, 1e9, 1.5e9, 2e9, 2.5e9)
 SPACINGS = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6, 200e6)
 CENTER = 1e9
 FIGURES = ("model_gain_min_db", "model_s11_worst_db", "model_nf_1g_db", "model_p1db_dbm", "gain_1g_db", "error_db")
