@@ -298,7 +298,7 @@ def fit_follower(folder):
     y_in = runs["dm_a"]["yin"][inside]
     follower = model.Follower(gm6=(push + common) / 2, gm7x=(push - common) / 2,
                               g_out=float(np.mean(admittance.real)), c_out=slope(w, admittance.imag),
-                              c_in=slope(w, y_in.imag))
+                              c_in=slope(w, y_in.imag), k_in=slope(w ** 2, -y_in.real))
     if min(follower.gm6, follower.g_out, follower.c_in) <= 0:
         raise MeasurementError("the follower fit gave a parameter that is not positive")
     return follower
@@ -353,7 +353,8 @@ def parameters(stage, ladder, follower):
             "model_r2_ohm": stage.r2, "model_c2_ff": stage.c2 * 1e15, "model_gm4_ms": stage.gm4 * 1e3, "model_m4_gain": stage.beta,
             "model_cin_ff": stage.c_in * 1e15, "model_i2_ma": stage.i2 * 1e3, "model_sp_spare_v": stage.spare,
             "model_ladder_unit_ohm": ladder.r_unit, "model_follower_gm6_ms": follower.gm6 * 1e3,
-            "model_follower_gm7x_ms": follower.gm7x * 1e3, "model_follower_rout_ohm": 1 / follower.g_out}
+            "model_follower_gm7x_ms": follower.gm7x * 1e3, "model_follower_rout_ohm": 1 / follower.g_out,
+            "model_follower_cin_ff": follower.c_in * 1e15}
 
 
 

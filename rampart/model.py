@@ -67,6 +67,7 @@ class Follower:
     g_out: float
     c_out: float
     c_in: float  # at the tap, with its wire
+    k_in: float  # input conductance is -w^2 k_in, k_in near Cgs6 CL / gm6
 
 
 # input stage
@@ -162,6 +163,13 @@ def follower_transconductance(follower, cross=-1):
     return follower.gm6 - cross * follower.gm7x
 
 
+def follower_input(follower, f):
+    """Admittance at the tap: the gate capacitance, and the negative conductance
+    that a capacitively loaded follower shows at its gate."""
+    w = 2 * np.pi * np.asarray(f)
+    return 1j * w * follower.c_in - w ** 2 * follower.k_in
+
+
 def follower_gain(follower, f, c_load=LOAD_F, cross=-1):
     w = 2 * np.pi * np.asarray(f)
     return follower_transconductance(follower, cross) / (follower.g_out + 1j * w * (follower.c_out + c_load))
@@ -175,7 +183,7 @@ def chain(stage, ladder, follower, f, setting):
     av, gain, r_tap = (np.zeros(f.shape, dtype=complex) for _ in range(3))
     for n, freq in enumerate(f):
         w = 2 * np.pi * freq
-        y = ladder_nodes(ladder, freq, setting, stage.g_out + 1j * w * stage.c_out, 1j * w * follower.c_in)
+        y = ladder_nodes(ladder, freq, setting, stage.g_out + 1j * w * stage.c_out, follower_input(follower, freq))
         current = np.zeros(7, dtype=complex)
         current[0] = -stage_transconductance(stage, freq)
         volts = np.linalg.solve(y, current)

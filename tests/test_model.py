@@ -34,7 +34,7 @@ def test_chain_at_low_frequency():
     print("stage, ladder and follower at 1 kHz")
     ladder = model.Ladder(r_unit=250.0, c_couple=1e-3, c_sections=(0.0,) * 5, r_switch=(1e-3,) * 5,
                           c_on=(0.0,) * 5, c_off=(0.0,) * 5)
-    follower = model.Follower(gm6=0.015, gm7x=0.005, g_out=0.02, c_out=0.0, c_in=0.0)
+    follower = model.Follower(gm6=0.015, gm7x=0.005, g_out=0.02, c_out=0.0, c_in=0.0, k_in=0.0)
     for setting in model.SETTINGS:
         av, gain, _ = model.chain(stage(gm=0.06), ladder, follower, [1e3], setting)
         assert av[0] == pytest.approx(-12.0, rel=1e-3)
@@ -45,10 +45,13 @@ def test_chain_at_low_frequency():
 
 def test_follower_push_pull():
     print("follower transconductance, push-pull and from the same side")
-    follower = model.Follower(gm6=0.015, gm7x=0.007, g_out=0.02, c_out=100e-15, c_in=80e-15)
+    follower = model.Follower(gm6=0.015, gm7x=0.007, g_out=0.02, c_out=100e-15, c_in=80e-15, k_in=1.6e-24)
     assert model.follower_transconductance(follower) == pytest.approx(0.022)
     assert model.follower_transconductance(follower, cross=1) == pytest.approx(0.008)
     assert abs(model.follower_gain(follower, 0.0)) == pytest.approx(1.1)
+    w = 2 * np.pi * 1e9
+    assert model.follower_input(follower, 1e9) == pytest.approx(1j * w * 80e-15 - w ** 2 * 1.6e-24)
+    assert model.follower_input(follower, 1e9).real < 0
 
 
 def test_noise_figure_hand_case():
@@ -78,7 +81,7 @@ def test_iip3_of_the_cubic_sits_above_p1db():
     print("IIP3 of a flat chain against its P1dB")
     ladder = model.Ladder(r_unit=250.0, c_couple=1e-3, c_sections=(0.0,) * 5, r_switch=(1e-3,) * 5,
                           c_on=(0.0,) * 5, c_off=(0.0,) * 5)
-    follower = model.Follower(gm6=0.015, gm7x=0.005, g_out=0.02, c_out=0.0, c_in=0.0)
+    follower = model.Follower(gm6=0.015, gm7x=0.005, g_out=0.02, c_out=0.0, c_in=0.0, k_in=0.0)
     flat = stage(gm=0.06, i2=1.0)
     av, _, _ = model.chain(flat, ladder, follower, [1e3], 0)
     p1db = model.input_p1db_dbm(flat, av[0], model.pin_impedance(flat, 1e3, av[0]))
