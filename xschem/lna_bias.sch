@@ -96,12 +96,40 @@ N 880 -450 920 -450 {lab=vcm}
 C {sg13g2_pr/cap_cmim.sym} 880 -390 0 0 {name=CD6 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 880 -420 880 -450 {lab=vcm}
 C {lab_pin.sym} 880 -360 0 1 {name=l7 lab=vss}
-C {sg13g2_pr/rppd.sym} 820 -300 0 0 {name=RCM w=1u l=22.9u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 820 -270 820 300 {lab=vss}
+C {sg13g2_pr/rppd.sym} 820 -300 0 0 {name=RCM w=1u l=9.35u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 820 -270 820 -170 {lab=cmbase}
+N 820 -170 820 -130 {lab=cmbase}
 T {MPCM, 100 uA} 860 -560 0 0 0.2 0.2 {}
-T {RCM, 6 k, vcm 0.6 V.
-It follows the sheet
-corner (DR3).} 860 -250 0 0 0.2 0.2 {}
+T {RCM, 2.4 k, 0.22 to 0.29 V
+of vcm. Only this share
+follows the sheet corner,
+as the swing does with RD.} 860 -250 0 0 0.2 0.2 {}
+N 660 -720 660 -230 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -200 0 0 {name=MFCM l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -200 0 0 {name=l48 lab=vb2}
+N 660 -200 690 -200 {lab=vss}
+C {lab_pin.sym} 690 -200 0 1 {name=l49 lab=vss}
+N 660 -170 820 -170 {lab=cmbase}
+C {lab_pin.sym} 820 -230 0 0 {name=l50 lab=cmbase}
+T {MFCM, follower from vb2,
+about 140 uA. cmbase is vb2
+less one VGS (0.36 to 0.40 V),
+so it follows vb2 and x but
+not the sheet corner. At L
+0.5 um it holds within 4 mV
+from -40 to 105 C, where
+0.13 um rose by 50 mV and
+1 um fell by 30 mV. 12 um
+sets the level, and the area
+holds the VT spread to 1.6 mV
+(sigma).} 540 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MNCM l=2u w=125u ng=125 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -100 0 0 {name=l51 lab=iref}
+N 820 -100 850 -100 {lab=vss}
+C {lab_pin.sym} 850 -100 0 1 {name=l52 lab=vss}
+N 820 -70 820 300 {lab=vss}
+T {MNCM, 250 uA from iref,
+MPCM's and the follower's} 860 -60 0 0 0.2 0.2 {}
 T {cascode node} 1060 -800 0 0 0.3 0.3 {}
 N 1080 -660 1080 -600 {lab=vp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=MP2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -133,32 +161,32 @@ N 1080 -300 1080 -190 {lab=vb2}
 N 1080 -190 1080 -100 {lab=vb2}
 N 1080 -100 1080 -10 {lab=vb2}
 N 1080 -10 1080 80 {lab=vb2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -190 0 0 {name=MX1 l=0.13u w=1.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -190 0 0 {name=MX1 l=0.13u w=1.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -190 1150 -190 {lab=vss}
 C {lab_pin.sym} 1150 -190 0 1 {name=l12 lab=vss}
 N 1120 -160 1120 -130 {lab=xa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MX2 l=0.13u w=1.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MX2 l=0.13u w=1.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -100 1150 -100 {lab=vss}
 C {lab_pin.sym} 1150 -100 0 1 {name=l13 lab=vss}
 N 1120 -70 1120 -40 {lab=xb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -10 0 0 {name=MX3 l=0.13u w=1.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -10 0 0 {name=MX3 l=0.13u w=1.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -10 1150 -10 {lab=vss}
 C {lab_pin.sym} 1150 -10 0 1 {name=l14 lab=vss}
 N 1120 20 1120 50 {lab=xc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 0 {name=MX4 l=0.13u w=1.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 0 {name=MX4 l=0.13u w=1.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 80 1150 80 {lab=vss}
 C {lab_pin.sym} 1150 80 0 1 {name=l15 lab=vss}
 N 1120 110 1120 300 {lab=vss}
 T {MX1 to MX4, triode stack with gates on vb2,
 so x sits at a fixed share of M2's overdrive
 and not at the sheet corner (DR14). Four in
-series of 1.84/0.13 um in four fingers each,
+series of 1.9/0.13 um in four fingers each,
 16 times the area of the single device that
 the ratio asks for, against mismatch. The
 width puts x 0.052 V over M1's saturation
-voltage at ss_bcs_cold and ff_cold, the
-least of all corners. Each 0.1 um more lowers
-x by 8 mV and gives M2 as much at its trough.} 900 150 0 0 0.2 0.2 {}
+voltage at ff_cold, the least of all corners.
+Each 0.1 um more lowers x by about 10 mV,
+and vcm follows by 8 mV through MFCM.} 900 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -145 0 0 {name=l16 lab=xa}
 C {lab_pin.sym} 1120 -55 0 0 {name=l17 lab=xb}
 C {lab_pin.sym} 1120 35 0 0 {name=l18 lab=xc}

@@ -46,3 +46,7 @@ M2R is 8/0.13 um in four 2 um fingers, M2R1 stays 6/0.13 um in three fingers, an
 | tt_high_hot | 0.076 | 0.045 |
 
 dr16_m2_trough stays missed at ss_bcs_hot and ff_bcs_hot. The deficit does not compress the stage at -24 dBm, because the p1db bench on the schematic core gives -18.12 dBm at ss_bcs_hot and -18.14 dBm at ff_bcs_hot with these sizes. Over 12 mismatch samples at ss_bcs_cold (100 um M2) vb2 moved by only 2 mV, but x over vdss spread from 0.037 to 0.085 V, because the core's loop left the common mode of sp and sn up to 63 mV from vcm in one sample.
+
+## Later change
+
+vcm is now taken partly from a follower on vb2, so that less of it follows the sheet corner, and that closes dr16_m2_trough at every corner and crossing. The stack was widened to 1.9 um with it, which leaves x 0.052 V over M1's saturation voltage at ff_cold. The attempts and their figures are in the note Output common mode and the resistor corner.
