@@ -51,11 +51,15 @@ fraction of a margin.
        At 0.54 V (bcs passives) the room below the output swing fell short,
        and at 0.66 V (wcs) the margin that DR1 needs was gone.
      - medium
-     - Every headroom budget is held from vcm of 0.54 V to 0.66 V. The block
-       benches are also run at the crossings (ss with bcs passives, ff with
-       wcs passives) before the corners are closed.
-     - crossing runs of the block benches; p1db at ss_cold
-     - not run: the crossing runs are still open (signoff/pending, crossings)
+     - Every headroom budget is held over the range that vcm reaches, and
+       the block benches also run at the crossings. vcm is now vb2 less a
+       follower's VGS plus about 100 uA through a short rppd, so only 0.22
+       to 0.29 V of it follows the sheet corner (0.578 to 0.680 V over the
+       corners and crossings).
+     - signoff/rampart_crossings.toml; ``make crossings``; p1db at ss_cold
+     - signoff runs at commit 2fd1e89: every headroom row met at the four
+       corners and five crossings, p1db -19.37 dBm at ss_cold; the range is
+       recorded against the plan's budget in signoff/pending
    * - DR4
      - With the inputs open at ff_cold, high-pass corners of C1, C3 and C4
        only a decade apart left 45 to 51 degrees below the band.
@@ -143,7 +147,7 @@ fraction of a margin.
      - every whole-amplifier row of signoff/rampart.toml and
        signoff/rampart_crossings.toml, through the ``layout`` and
        ``extracted`` keys of lna_core
-     - signoff run of signoff/rampart.toml at commit 340f7e2, extracted core: every row met at the four corners, SIGNOFF PASS; the crossings run misses only dr16_m2_trough (signoff/pending)
+     - signoff runs of signoff/rampart.toml and signoff/rampart_crossings.toml at commit 2fd1e89, extracted core: every row met at the four corners and five crossings, both SIGNOFF PASS
    * - DR13
      - The push-pull sink M7 saturates near 0.28 V at ss_cold, so an output
        at 0.32 V left 0.04 V. With vbf made by a current through rppd, ss MOS
@@ -165,7 +169,7 @@ fraction of a margin.
        gates on vb2, so x holds 0.05 V or more over M1's saturation voltage
        at every corner and crossing.
      - row dr14_x_spare (headroom bench) at every corner and crossing
-     - signoff run: dr14_x_spare 0.052 V worst (ff_cold); crossings run 0.052 V (ss_bcs_cold)
+     - signoff runs at commit 2fd1e89: dr14_x_spare 0.052 V worst (ff_cold); crossings run 0.057 V (ss_bcs_cold)
    * - DR15
      - The push-pull trial measured only 15.89 dB of least gain at ss MOS
        with bcs passives, 1.08 V and 105 C on the schematic, about 15.4 dB
@@ -175,7 +179,7 @@ fraction of a margin.
        push-pull sink and the MOS replicas of DR13 and DR14 are built, and
        the core's layout keeps its wiring low at sp.
      - row gain_max of signoff/rampart_crossings.toml
-     - crossings run: gain_max_db 16.43 dB at ss_bcs_hot; signoff run 17.22 dB at ss_hot
+     - signoff runs at commit 2fd1e89: gain_max 16.50 dB at ss_bcs_hot (crossings), 17.20 dB at ss_hot
    * - DR16
      - The crossing rows held only ac, noise and steps, so M7's and M2's
        headroom and p1db at the crossings were in no row, and vcm reached
@@ -187,7 +191,7 @@ fraction of a margin.
        review rules; ``make crossings`` runs loops, start-up and the block
        benches there and records them in doc/crossings.md.
      - signoff/rampart_crossings.toml; ``make crossings``
-     - crossings run: dr16_m2_trough -0.017 V at ff_bcs_hot, open in signoff/pending; dr2_vs4 0.432 V and dr11 695 fF met; make crossings run once, before the last bias retune, figures in doc/crossings.md
+     - crossings run at commit 2fd1e89: dr16_m2_trough 0.003 V at ff_bcs_hot after vcm was made to follow the sheet corner less (doc/failures/vcm-sheet-corner.md), dr2_vs4 0.432 V and dr11 699.3 fF met; make crossings figures in doc/crossings.md
    * - DR17
      - The core bench probed @m...[ids], [gm] and [vgs] of the core's
        devices, which the extraction renumbers, so its four rows would have
@@ -197,7 +201,7 @@ fraction of a margin.
        from bench copies of M1, M2, M3 and RD driven by the core's own nets,
        and from bench currents.
      - benches/core.sp and benches/headroom.sp on the extracted core
-     - signoff run on the extracted core: dr1 1.38, dr2 0.546 V and 0.413 V, dr11 612 fF, all met
+     - signoff run at commit 2fd1e89 on the extracted core: dr1 1.43, dr2 0.546 V and 0.413 V, dr11 609 fF, all met
    * - DR18
      - R2 ten times too large moves the gain by tenths of a dB, and a model
        fitted to the faulty blocks follows it, so the model's row could not
@@ -208,10 +212,10 @@ fraction of a margin.
        model's fault is a slip that the fitted blocks cannot see (C7 from the
        same side), and comes with the model.
      - [[fault]] entries of signoff/rampart.toml
-     - signoff run of signoff/rampart.toml at commit 340f7e2: fault_circuit
-       caught by spec:function (-25.9 dB at ff_cold), fault_circuit_model
+     - signoff run of signoff/rampart.toml at commit 2fd1e89: fault_circuit
+       caught by spec:function (-27.2 dB at ff_cold), fault_circuit_model
        (tests/faults/top_c7_same_side.patch) caught by spec:model_gain (error
-       10.0 to 10.5 dB at the four corners, against 0.11 to 0.18 dB without it)
+       10.2 to 10.7 dB at the four corners, against 0.00 to 0.02 dB without it)
    * - DR19
      - Magic writes one transistor a finger, about 600 in the core against
        17, and the p1db bench could take ten times as long on the extraction.

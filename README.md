@@ -16,34 +16,34 @@ Each side has a common-source input M1 with a cascode M2 and a split resistive l
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rampart.toml` at commit 340f7e2, which ended SIGNOFF PASS. lna_core is extracted from its layout there (Magic's extraction with each transistor's fingers merged), and the ladder, follower and bias are schematics. The run covers the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), and the worst corner is named. The limits are the specification's. doc/datasheet.md gives min, typ and max of the same run.
+Every figure below comes from `signoff run signoff/rampart.toml` at commit 2fd1e89, which ended SIGNOFF PASS. lna_core is extracted from its layout there (Magic's extraction with each transistor's fingers merged), and the ladder, follower and bias are schematics. The run covers the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), and the worst corner is named. The limits are the specification's. doc/datasheet.md gives min, typ and max of the same run, and its plots.
 
 | Row | Limit | Worst figure, extracted core | Where | Status |
 |---|---|---|---|---|
-| Gain of a 1 GHz tone in transient, sel0, tt | at least 16 dB | 22.49 dB | tt | met |
-| Gain of a 1 GHz tone in transient, sel0 | at least 16 dB | 21.50 dB | ss_hot | met |
-| Least gain, 75 MHz to 2.5 GHz, sel0 | at least 16 dB | 17.22 dB | ss_hot | met |
-| Worst S11 of either side, every setting | at most -8 dB | -9.53 dB | ss_hot | met |
-| Worst noise figure, 0.3 to 2.5 GHz, sel0 | at most 5.0 dB | 4.04 dB | ss_hot | met |
-| Worst error of the four 6 dB steps | at most 1 dB | 0.52 dB | ff_cold | met |
-| Worst step error, 30 mismatch samples | at most 1 dB | 0.44 dB | tt | met |
-| Input P1dB, 1 GHz, sel0 | at least -24 dBm | -19.32 dBm | ss_cold | met |
-| Supply power | at most 20 mW | 18.21 mW | tt | met |
-| Phase margin, feedback loop, inputs open | at least 45 deg | 61.9 deg | ss_cold | met |
-| Phase margin, common-mode loop | at least 45 deg | 54.4 deg | ss_cold | met |
+| Gain of a 1 GHz tone in transient, sel0, tt | at least 16 dB | 22.47 dB | tt | met |
+| Gain of a 1 GHz tone in transient, sel0 | at least 16 dB | 21.47 dB | ss_hot | met |
+| Least gain, 75 MHz to 2.5 GHz, sel0 | at least 16 dB | 17.20 dB | ss_hot | met |
+| Worst S11 of either side, every setting | at most -8 dB | -9.54 dB | ss_hot | met |
+| Worst noise figure, 0.3 to 2.5 GHz, sel0 | at most 5.0 dB | 4.05 dB | ss_hot | met |
+| Worst error of the four 6 dB steps | at most 1 dB | 0.53 dB | ff_cold | met |
+| Worst step error, 30 mismatch samples | at most 1 dB | 0.43 dB | tt | met |
+| Input P1dB, 1 GHz, sel0 | at least -24 dBm | -19.37 dBm | ss_cold | met |
+| Supply power | at most 20 mW | 18.40 mW | tt | met |
+| Phase margin, feedback loop, inputs open | at least 45 deg | 62.0 deg | ss_cold | met |
+| Phase margin, common-mode loop | at least 45 deg | 54.3 deg | ss_cold | met |
 | Least Rollett K, 10 MHz to 10 GHz | above 1 | 14.1 | ff_cold | met |
-| Start-up settling after the supply ramp | at most 10 us | 3.71 us | ss_cold | met |
-| Model against transistors, gain at 1 GHz | at most 1 dB | 0.18 dB | ss_cold | met |
-| Least gain, 75 MHz to 2.5 GHz (stretch) | at least 20 dB | 19.02 dB | tt | missed |
-| IIP3, two tones near 1 GHz (stretch) | at least -14 dBm | -9.55 dBm | tt | met |
+| Start-up settling after the supply ramp | at most 10 us | 3.76 us | ss_cold | met |
+| Model against transistors, gain at 1 GHz | at most 1 dB | 0.02 dB | ss_hot | met |
+| Least gain, 75 MHz to 2.5 GHz (stretch) | at least 20 dB | 19.01 dB | tt | missed |
+| IIP3, two tones near 1 GHz (stretch) | at least -14 dBm | -9.54 dBm | tt | met |
 
-The same run holds the design review's rules as rows, all met: M2 carries 1.39 times the peak signal current (ss_cold), VGS4 is 0.546 V and s4 sits at 0.413 V (ss_cold), a pin carries 612 fF (ss_hot), the output sits 0.140 V over M7's saturation voltage (ss_cold), x sits 0.052 V over M1's (ff_cold), and M2 keeps 0.024 V over its saturation voltage at the trough of a -24 dBm swing (ss_hot). Both planted circuit faults are caught: the OTA's inputs exchanged inside lna_core fail the function row (-25.9 dB at ff_cold), and C7 taken from its own side in the top level fails the model's row (10.5 dB at tt).
+The same run holds the design review's rules as rows, all met: M2 carries 1.43 times the peak signal current (ss_cold), VGS4 is 0.546 V and s4 sits at 0.413 V (ss_cold), a pin carries 609 fF (ss_hot), the output sits 0.140 V over M7's saturation voltage (ss_cold), x sits 0.052 V over M1's (ff_cold), and M2 keeps 0.017 V over its saturation voltage at the trough of a -24 dBm swing (ss_hot). Both planted circuit faults are caught: the OTA's inputs exchanged inside lna_core fail the function row (-27.2 dB at ff_cold), and C7 taken from its own side in the top level fails the model's row (10.7 dB at tt).
 
-The model (rampart/model.py) is fitted at each corner to block runs of the extracted core, the ladder's parts and the follower pair, made by the model bench (rampart/fit.py). Its maximum gain at 1 GHz is within 0.11 to 0.18 dB of the whole amplifier at the four corners, and within 0.11 to 0.15 dB at the five crossings (doc/model_records.md, made by `make model-records`). Its S11, noise figure and compression are coarser and are printed as the model's own figures beside the transistors'.
+The model (rampart/model.py, described in doc/model.md) is fitted at each corner to block runs of the extracted core, the ladder's parts and the follower pair, made by the model bench (rampart/fit.py). Its maximum gain at 1 GHz is within 0.04 dB of the whole amplifier at the four corners and the five crossings (doc/model_records.md, made by `make model-records`). Its S11, noise figure and compression are coarser and are printed as the model's own figures beside the transistors'.
 
-`signoff run signoff/rampart_crossings.toml` runs the same extracted core at five crossings of transistors against passives. Its least gain is 16.43 dB and its worst S11 -8.78 dB (both ss_bcs_hot). One of its rows is missed and listed in signoff/pending: M2's trough spare at -0.017 V (ff_bcs_hot). `make crossings` records the block benches, loops and start-up at the crossings in doc/crossings.md.
+`signoff run signoff/rampart_crossings.toml` runs the same extracted core at five crossings of transistors against passives, and ended SIGNOFF PASS at the same commit. Its least gain is 16.50 dB and its worst S11 -8.77 dB (both ss_bcs_hot). Two of its rows hold with little room at ff_bcs_hot: M2's trough spare is 0.003 V and a pin carries 699.3 fF against 700 fF. `make crossings` records the block benches, loops and start-up at the crossings in doc/crossings.md.
 
-The drawn core (layout/lna_core.tcl, 41,566 um2) passes DRC, LVS and extraction in `signoff run signoff/lna_core.toml`, which ended SIGNOFF PASS at the same commit, and its layout fault (a via left out) is caught by LVS. The rows that are not met are listed in signoff/pending, which every `make check` prints.
+The drawn core (layout/lna_core.tcl, 41,566 um2) passes DRC, LVS and extraction in `signoff run signoff/lna_core.toml`, which ended SIGNOFF PASS at the same commit, and its layout fault (a via left out) is caught by LVS. The items that are not met, all of them budgets of the plan or a stretch row, are listed in signoff/pending, which every `make check` prints.
 
 ## Pins
 

@@ -32,4 +32,4 @@ The follower pair is wired in the bench, not taken from the top level, so a slip
 
 ## Accuracy
 
-doc/model_records.md holds the model at the four corners and the five crossings, and the signoff runs of signoff/rampart.toml and signoff/rampart_crossings.toml at commit 340f7e2 hold the transistors' figures. The maximum gain at 1 GHz is within 0.11 to 0.18 dB of the transistors everywhere. The least gain over the band reads 0.45 to 0.57 dB low, because the fitted pole of the stage and the capacitance at sp are averaged over the band and the least gain sits at its upper edge. S11 reads 1.2 to 2.3 dB worse than the transistors (-7.5 dB at ss_hot against -9.5 dB). The noise figure at 1 GHz reads 0.6 to 0.9 dB above .noise, because gamma is taken as 1 for every device. The trough limiter is sharper than the transistors: where sp keeps little spare it puts P1dB at -24.0 dBm (ss_bcs_hot) and -24.4 dBm (ff_bcs_hot), while the p1db bench measures -18.0 dBm at both.
+doc/model_records.md holds the model at the four corners and the five crossings, and the signoff runs of signoff/rampart.toml and signoff/rampart_crossings.toml at commit 2fd1e89 hold the transistors' figures. The maximum gain at 1 GHz is within 0.04 dB of the transistors everywhere, and the least gain over the band reads 0.06 to 0.16 dB high. S11 reads 0.4 to 2.3 dB worse than the transistors (-7.3 dB at ss_hot against -9.5 dB). The noise figure at 1 GHz reads 0.6 to 0.9 dB above .noise, because gamma is taken as 1 for every device. P1dB is the coarsest figure. It lies from 2.9 dB above the p1db bench (ss_cold, -16.5 against -19.4 dBm) to 4.5 dB below it (ff_bcs_hot, -22.4 against -17.8 dBm), because the limiter knows only M2's trough, while the transistors compress softly in M1 and M3 and M2 leaves saturation gradually.
