@@ -19,7 +19,7 @@ from matplotlib.figure import Figure as Plot
 from matplotlib.ticker import NullFormatter
 
 from rampart import post
-from rampart.tables import MeasurementError
+from rampart.tables import MeasurementError, log_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 MAIN, CROSSINGS, CORE = "rampart", "rampart_crossings", "lna_core"
@@ -36,7 +36,6 @@ TICKS_GHZ = (0.05, 0.1, 0.2, 0.3, 0.5, 1, 2, 3, 5, 10)
 
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed): (.*)$")
 NOT_RUN_NOTE = re.compile(r"^not run, as no row uses them: (.*)$")
-LOG_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 MARKER = re.compile(r"\{\{(\w+)\}\}")
 
 DECIMALS = {"dB": 2, "dBm": 2, "deg": 1, "us": 2, "mW": 2, "V": 3, "fF": 0, "um2": 0, "": 2}
@@ -188,22 +187,10 @@ def read_model_log(folder):
     if not logs:
         raise DatasheetError(f"{folder / MODEL_LOGS[0]}: no such file, so the model's figures are missing "
                              "(--allow-missing-model writes the datasheet without them)")
-    path, figures = logs[0], {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        match = LOG_FIGURE.match(line)
-        if not match or match.group(1) not in MODEL_NAMES:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: {match.group(1)} is not a number ('{match.group(2)}')") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: {match.group(1)} is {match.group(2)}")
-        figures[match.group(1)] = value
-    missing = [name for name in MODEL_NAMES if name not in figures]
-    if missing:
-        raise DatasheetError(f"{path}: no {', '.join(missing)}")
-    return figures
+    try:
+        return log_figures(logs[0], MODEL_NAMES)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def report_date(report, path):

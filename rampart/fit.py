@@ -20,6 +20,7 @@ SPOT = 1e9
 
 # bench loads of the two-load fits
 STAGE_LOAD_OHM = 200.0
+STAGE_BLOCK_F = 1e-6
 FOLLOWER_EXTRA_F = 300e-15
 
 # ladder elements as drawn: name, kind, instance arguments
@@ -67,9 +68,9 @@ def stage_deck(header, netlist):
              "xdut vdd 0 inp inn sp sn vb1 vb2 vb4 vb5 vbt vcm lna_core",
              "xwsp sp 0 cparasitic c=15f",
              "xwsn sn 0 cparasitic c=15f",
-             "cop sp lp 1u",
+             f"cop sp lp {STAGE_BLOCK_F:g}",
              "rlp lp 0 1g",
-             "con sn ln 1u",
+             f"con sn ln {STAGE_BLOCK_F:g}",
              "rln ln 0 1g",
              # RD copy that reads M2's current from the stage's own nets
              "erd rdtop 0 vdd sp 1",
@@ -93,19 +94,12 @@ def stage_deck(header, netlist):
         "ac lin 1 1g 1g",
         "let c2 = -i(vpartc2)",
         "wrdata stage_c2 c2",
-        f"ac {SWEEP}",
-        "let vin = v(inp) - v(inn)",
-        "let vout = v(sp) - v(sn)",
-        "let zp = v(inp) / (-i(vsp))",
-        "wrdata stage_open vin vout zp",
-        f"alter rlp = {STAGE_LOAD_OHM}",
-        f"alter rln = {STAGE_LOAD_OHM}",
-        f"ac {SWEEP}",
-        "let vin = v(inp) - v(inn)",
-        "let vout = v(sp) - v(sn)",
-        "let zp = v(inp) / (-i(vsp))",
-        "wrdata stage_load vin vout zp",
-        ".endc", ".end", ""]
+    ]
+    for name, load in (("stage_open", "1g"), ("stage_load", f"{STAGE_LOAD_OHM:g}")):
+        control += [f"alter rlp = {load}", f"alter rln = {load}", f"ac {SWEEP}",
+                    "let vin = v(inp) - v(inn)", "let vout = v(sp) - v(sn)", "let zp = v(inp) / (-i(vsp))",
+                    f"wrdata {name} vin vout zp"]
+    control += [".endc", ".end", ""]
     return "\n".join(lines + control)
 
 
@@ -224,7 +218,7 @@ def fit_stage(folder):
     freq = runs[0]["frequency"].real[inside]
     w = 2 * np.pi * freq
     gains = [run["vout"][inside] / run["vin"][inside] for run in runs]
-    loads = [np.zeros_like(w, dtype=complex), 1 / (STAGE_LOAD_OHM + 1 / (1j * w * 1e-6))]
+    loads = [np.zeros_like(w, dtype=complex), 1 / (STAGE_LOAD_OHM + 1 / (1j * w * STAGE_BLOCK_F))]
 
     # Norton at sp, with the inverting sign taken into gm
     transconductance, admittance = norton(gains[0], gains[1], *loads)

@@ -9,7 +9,7 @@ import numpy as np
 
 from rampart import model
 from rampart.record import source_version
-from rampart.tables import MeasurementError
+from rampart.tables import MeasurementError, log_figures
 
 SPOTS = (75e6, 150e6, 300e6, 500e6, 1e9, 1.5e9, 2e9, 2.5e9)
 SPACINGS = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6, 200e6)
@@ -37,21 +37,7 @@ def read_record(folder):
 
 def read_figures(folder):
     """The figures that the model bench printed."""
-    path = Path(folder) / "command.log"
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name in FIGURES:
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise MeasurementError(f"{path}: {name} is not a number") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise MeasurementError(f"{path}: no {', '.join(missing)}")
-    return figures
+    return log_figures(Path(folder) / "command.log", FIGURES)
 
 
 def read_blocks(folder):

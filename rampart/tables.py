@@ -1,5 +1,6 @@
 """Tables written by ngspice."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -116,3 +117,29 @@ def read_point(path, names=()):
     if missing:
         raise MeasurementError(f"{path}: no column {', '.join(missing)}")
     return point
+
+
+LOG_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+
+def log_figures(path, names):
+    """Figures printed as "name = value" in a log, every one of names required."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        match = LOG_FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {match.group(1)} is not a number ('{match.group(2)}')") from None
+        if not np.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: {match.group(1)} is {match.group(2)}")
+        figures[match.group(1)] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return figures

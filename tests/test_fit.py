@@ -37,7 +37,7 @@ def test_stage_fit_of_a_known_stage(tmp_path):
     gm, f_split, g_out, c_out = 0.06, 10e9, 4e-3, 250e-15
     gm4, beta, c_in, r2, c2 = 5e-3, 0.6, 1e-12, 110.0, 1.3e-12
     z2 = r2 / (1 + 1j * w * r2 * c2)
-    for name, load in (("stage_open", 0.0), ("stage_load", 1 / (fit.STAGE_LOAD_OHM + 1 / (1j * w * 1e-6)))):
+    for name, load in (("stage_open", 0.0), ("stage_load", 1 / (fit.STAGE_LOAD_OHM + 1 / (1j * w * fit.STAGE_BLOCK_F)))):
         av = -gm / (1 + 1j * freq / f_split) / (g_out + 1j * w * c_out + load)
         zin = 1 / ((1 - beta * av) / (1 / gm4 + z2) + 1j * w * c_in)
         rows = [f"{f:.10e} 1 0 {a.real:.10e} {a.imag:.10e} {z.real:.10e} {z.imag:.10e}" for f, a, z in zip(freq, av, zin)]
