@@ -23,7 +23,7 @@ Both rows hold only from about 0.613 to 0.617 V there. The stack offers a cheape
 
 ## Attempts
 
-Figures are from the headroom, core and bias benches on the extracted core, at the four corners and the five crossings.
+Figures are from `signoff sim` runs of the headroom, core and bias benches on the extracted core (signoff/rampart.toml at the four corners, signoff/rampart_crossings.toml at the five crossings), made on the sources of each attempt before commit ee73a00. The kept design's figures agree with the signoff runs of both configurations at commit 2fd1e89.
 
 | Attempt | vcm, least to most | Trough, ss_bcs_hot | Trough, ff_bcs_hot | x_spare, least | dr1, least (ff_wcs_hot) | Pin capacitance, ff_bcs_hot |
 |---|---|---|---|---|---|---|
@@ -68,6 +68,6 @@ The other rows of the core and headroom benches do not move (VGS4 0.548 V and s4
 | ff_bcs_hot | 17.19 | -9.61 | 4.14 | 0.24 | -17.83 | 76.9 | 57.4 | 1.00 |
 | tt_high_hot | 18.13 | -11.33 | 3.77 | 0.36 | -17.01 | 73.6 | 55.9 | 1.90 |
 
-Supply power at tt is 18.40 mW (18.21 mW before). The least Rollett K is 14.1 (ff_cold), IIP3 is -9.54 dBm at tt, and the model's gain error stays at 0.11 to 0.18 dB at the four corners.
+Supply power at tt is 18.40 mW (18.21 mW before). The least Rollett K is 14.1 (ff_cold), IIP3 is -9.54 dBm at tt, and the model's gain error stays at 0.11 to 0.18 dB at the four corners with the model of that commit, which still lacked the follower's input conductance (0.00 to 0.02 dB in the signoff run at commit 2fd1e89).
 
 The trough and the pin capacitance at ff_bcs_hot keep only 3 mV and 0.7 fF. More than that must come from the core, with a lower pin capacitance or more room for M2. MFCM's VT spread (1.6 mV at one sigma) moves vcm by as much. Twenty mismatch samples of the bias block alone at ss_bcs_hot (the kit's mismatch libraries, seeds 1 to 20) gave a spread of 6.1 mV in vcm against 7.8 mV with the old source, and 3.9 mV in vcm less vb2 against 7.1 mV, because cmbase now moves with vb2.
