@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists check test signoff crossings model-records clean layout layout-png extraction datasheet
+.PHONY: all netlists check test signoff fingers rc-record crossings model-records clean layout layout-png extraction datasheet
 
 # run the main benches at typical and show signoff's tables
 # A missed row makes signoff sim exit 1, so both benches run before the status is returned.
@@ -66,7 +66,15 @@ signoff: netlists extraction
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test fingers signoff
+
+# hold the merged extraction to Magic's own at tt and ss_hot
+fingers: netlists extraction
+	$(PYTHON) -m rampart.fingers
+
+# record what wire resistance costs the drawn core, outside CI
+rc-record: netlists extraction
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m rampart.rc_record
 
 # run the block benches, loops and start-up once at every crossing, outside CI
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_hot ff_bcs_hot tt_high_hot

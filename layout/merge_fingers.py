@@ -6,6 +6,8 @@ from pathlib import Path
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+JUNCTIONS = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class NetlistError(Exception):
@@ -43,47 +45,44 @@ def finger(fields):
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{fields[0]}: no {key}")
+    for key in ("ng", "m"):
+        if value(params.get(key, "1")) != 1:
+            raise NetlistError(f"{fields[0]}: {key} is not 1, so it is no single finger")
     return nets, model, params
 
 
 def merge(text):
     """The netlist with every group of parallel fingers written as one device.
 
-    Fingers are parallel when they share gate, body, model, length and the
-    pair of source and drain nets, in either order. Junction areas and
-    perimeters are summed on the side of the net they belong to, so the
-    kit's model takes them as given and does not recompute them for ng.
+    Fingers are parallel when they share gate, body, model, w, l, every other
+    parameter (pre_layout among them) and the pair of source and drain nets,
+    in either order. A group becomes one of Magic's own one-finger devices
+    with m set to the number of fingers. Its junction areas and perimeters
+    are the group's mean, each taken on the side of the net it belongs to.
 
-    Every merged device gets pre_layout=1. With pre_layout=0 the kit's
-    multi-finger model drops the gate overlap and fringe that Magic does not
-    extract: M1 (135 fingers, tt) then shows 207 fF of gate capacitance
-    against 314 fF for Magic's own finger-by-finger devices, and 303 fF with
-    pre_layout=1.
+    One device with ng=N and pre_layout=1 is another model than N one-finger
+    devices, and read 0.15 dB more gain than Magic's netlist in the ac
+    testbench at tt. The kit's subcircuit passes m to the PSP model's mult,
+    which scales the currents and charges of one finger, and its mismatch
+    model divides the threshold sigma by sqrt(m w l), as for the fingers
+    together.
     """
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in joined_lines(text):
         fields = line.split()
         if len(fields) >= 6 and fields[0][0] in "xX" and fields[5] in MOS_MODELS:
             (drain, gate, source, body), model, params = finger(fields)
-            key = (frozenset((drain, source)), gate, body, model, value(params["l"]))
+            others = tuple(sorted((k, v) for k, v in params.items() if k not in ("w", "l", "ng", "m") + JUNCTIONS))
+            key = (frozenset((drain, source)), gate, body, model, value(params["w"]), value(params["l"]), others)
             if key not in groups:
-                groups[key] = {"nets": (drain, gate, source, body), "model": model, "l": params["l"],
-                               "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "extra": {}}
-                order.append(key)
+                groups[key] = {"nets": (drain, gate, source, body), "model": model, "w": params["w"],
+                               "l": params["l"], "others": others, "count": 0, **{side: 0.0 for side in JUNCTIONS}}
                 out.append(key)
             group = groups[key]
             flipped = drain != group["nets"][0]
-            fingers = int(value(params.get("ng", "1")))
-            group["w"] += value(params["w"])
-            group["ng"] += fingers
-            for side, other in (("ad", "as"), ("pd", "ps")):
-                near, far = (other, side) if flipped else (side, other)
-                group[side] += value(params.get(near, "0"))
-                group[other] += value(params.get(far, "0"))
-            group["extra"].update({k: v for k, v in params.items() if k not in ("w", "l", "ng", "ad", "as", "pd", "ps", "m")})
-            group["extra"]["pre_layout"] = "1"
-            if value(params.get("m", "1")) != 1:
-                raise NetlistError(f"{fields[0]}: m is not 1")
+            group["count"] += 1
+            for side in JUNCTIONS:
+                group[SWAPPED[side] if flipped else side] += value(params.get(side, "0"))
         else:
             out.append(line)
 
@@ -93,10 +92,12 @@ def merge(text):
             lines.append(item)
             continue
         group = groups[item]
-        extra = " ".join(f"{k}={v}" for k, v in sorted(group["extra"].items()))
-        lines.append(f"XM{number} {' '.join(group['nets'])} {group['model']} w={group['w'] * 1e6:.6g}u l={group['l']} ng={group['ng']}"
-                     f" ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g} {extra}".rstrip())
-    return "\n".join(lines) + "\n", len(order)
+        count = group["count"]
+        junctions = " ".join(f"{side}={group[side] / count:.6g}" for side in JUNCTIONS)
+        others = "".join(f" {k}={v}" for k, v in group["others"])
+        lines.append(f"XM{number} {' '.join(group['nets'])} {group['model']} w={group['w']} l={group['l']}"
+                     f" {junctions}{others} m={count}")
+    return "\n".join(lines) + "\n", len(groups)
 
 
 def main(argv):
