@@ -40,20 +40,22 @@ foreach k 0 1 2 3 4
   alter vsel$k dc = $&vsup
 
   * output noise
+  * The sweep starts 22 points of 40 a decade below 250 MHz, so every point
+  * inside 0.3 to 2.5 GHz stays on the grid of a sweep from 250 MHz.
   alter vinp acmag = 1
-  noise v(outp,outn) vinp dec 40 250meg 3g
+  noise v(outp,outn) vinp dec 40 70.459573meg 3g
   setplot previous
   let onoise = onoise_spectrum
   wrdata noise_sel$k onoise
   destroy all
 
   * transfer from each source
-  ac dec 40 250meg 3g
+  ac dec 40 70.459573meg 3g
   let gainp = v(outp) - v(outn)
   wrdata gainp_sel$k gainp
   alter vinp acmag = 0
   alter vinn acmag = 1
-  ac dec 40 250meg 3g
+  ac dec 40 70.459573meg 3g
   let gainn = v(outp) - v(outn)
   wrdata gainn_sel$k gainn
   alter vinn acmag = 0

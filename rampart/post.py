@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from rampart.linearity import compression_point, two_tone_iip3
+from rampart.recovery import gain_db, gain_windows, recovery_time, tone_fit
 from rampart.rf import determinant, differential_s, noise_figure_db, rollett_k, s11_db
 from rampart.settling import settle_time
 from rampart.tables import MeasurementError, band, read_table
@@ -16,6 +17,18 @@ SETTINGS = range(5)
 BAND = (75e6, 2.5e9)
 NOISE_BAND = (0.3e9, 2.5e9)
 SOURCE_OHM = 100.0
+
+# short windows of the small tone
+WINDOW = 5e-9
+HOP = 1e-9
+REFERENCE = 100e-9
+REFERENCE_SPREAD_DB = 0.1
+
+# blocker recovery and settled compression
+RECOVERY_BAND_DB = 0.5
+RECOVERY_TAIL = 1.5e-6
+HOLD_WINDOW = 10e-9
+DRIFT_SPAN = 1e-6
 
 
 def tran(folder):
@@ -89,6 +102,8 @@ def noise(folder):
         freq, figure = noise_curve(folder, setting)
         worst = band(freq, figure, *NOISE_BAND)[1].max()
         figures["nf_max_db" if setting == 0 else f"nf_max_sel{setting}_db"] = worst
+        if setting == 0:
+            figures["nf_band_max_db"] = band(freq, figure, *BAND)[1].max()
     return figures
 
 
@@ -117,6 +132,112 @@ def p1db(folder):
     if len(powers) < 3:
         raise MeasurementError(f"p1db_wave holds {len(powers)} usable levels, not three or more")
     return {"p1db_dbm": compression_point(powers, gains), "gain_small_db": gains[0]}
+
+
+def louder_run(level, tolerance=1e-3):
+    """Start and stop index of the one run of samples louder than the first.
+
+    A sample on a level's ramp counts as part of the run.
+    """
+    level = np.asarray(level, dtype=float)
+    louder = level > level[0] + tolerance
+    if np.any(level < level[0] - tolerance):
+        raise MeasurementError("the level falls below where it starts")
+    edges = np.diff(louder.astype(int))
+    rises, falls = np.nonzero(edges == 1)[0] + 1, np.nonzero(edges == -1)[0] + 1
+    if rises.size != 1 or falls.size > 1 or (falls.size == 1 and falls[0] < rises[0]):
+        raise MeasurementError(f"the level rises {rises.size} times and falls {falls.size} times, "
+                               "where one louder stretch is expected")
+    return int(rises[0]), int(falls[0]) if falls.size else level.size
+
+
+def reference_gain(t, vin, vout, stop):
+    """Mean gain in dB of the short windows over the last REFERENCE before sample stop."""
+    if t[stop - 1] - t[0] < REFERENCE:
+        raise MeasurementError(f"the quiet stretch lasts {(t[stop - 1] - t[0]) * 1e9:.1f} ns, "
+                               f"short of the {REFERENCE * 1e9:.0f} ns reference")
+    first = int(np.searchsorted(t, t[stop - 1] - REFERENCE))
+    _, gains = gain_windows(t, vin, vout, 1e9, first, stop, WINDOW, HOP)
+    if np.ptp(gains) > REFERENCE_SPREAD_DB:
+        raise MeasurementError(f"the reference gain spreads {np.ptp(gains):.3f} dB over its last "
+                               f"{REFERENCE * 1e9:.0f} ns, more than {REFERENCE_SPREAD_DB} dB")
+    return gains.mean()
+
+
+def ending_window(t, stop, duration):
+    """Slice of the samples of the window of `duration` that ends at sample stop."""
+    count = int(round(duration / (t[1] - t[0])))
+    if count > stop:
+        raise MeasurementError(f"a window of {duration:.4g} s does not fit before {t[stop - 1]:.4g} s")
+    return slice(stop - count, stop)
+
+
+def window_gain(t, vin, vout, stop, duration):
+    """Gain in dB of the window of `duration` that ends at sample stop."""
+    span = ending_window(t, stop, duration)
+    return gain_db(t[span], vin[span], vout[span], 1e9)
+
+
+def window_power_dbm(t, vsource, stop, duration):
+    """Available power of the source tone over the window of `duration` that ends at sample stop."""
+    span = ending_window(t, stop, duration)
+    return available_power_dbm(tone_fit(t[span], vsource[span], 1e9), SOURCE_OHM)
+
+
+def blocker(folder):
+    table = read_table(folder / "blocker_wave", ["time", "level", "vsource", "vin", "vout"])
+    t, level, vin, vout = table["time"], table["level"], table["vin"], table["vout"]
+    start, stop = louder_run(level)
+    if stop == level.size:
+        raise MeasurementError("blocker_wave ends inside the burst")
+
+    # reference before the burst
+    reference = reference_gain(t, vin, vout, start)
+    end = 0.5 * (t[stop - 1] + t[stop])
+    if t[-1] - end < RECOVERY_TAIL:
+        raise MeasurementError(f"the run ends {(t[-1] - end) * 1e6:.3f} us after the burst, "
+                               f"short of {RECOVERY_TAIL * 1e6:g} us")
+
+    # small tone after the burst, from the source and from the pins
+    # The gain from the source is judged, because the pins hide the input
+    # match's own recovery, which the receiver sees as gain.
+    source = table["vsource"]
+    centres, pin_gains = gain_windows(t, vin, vout, 1e9, stop, t.size, WINDOW, HOP)
+    _, source_gains = gain_windows(t, source, vout, 1e9, stop, t.size, WINDOW, HOP)
+    after = centres - end
+    if after[0] > 30e-9:
+        raise MeasurementError("no window falls 30 ns after the burst")
+    error = source_gains - reference_gain(t, source, vout, start)
+    pin_error = pin_gains - reference
+    return {"blocker_recovery_us": recovery_time(after, error, RECOVERY_BAND_DB) * 1e6,
+            "blocker_error_30ns_db": np.interp(30e-9, after, error),
+            "blocker_error_worst_db": error[np.argmax(np.abs(error))],
+            "blocker_pin_recovery_us": recovery_time(after, pin_error, RECOVERY_BAND_DB) * 1e6,
+            "blocker_pin_error_30ns_db": np.interp(30e-9, after, pin_error),
+            "blocker_gain_reference_db": reference,
+            "blocker_tone_dbm": window_power_dbm(t, source, start, REFERENCE),
+            "blocker_dbm": window_power_dbm(t, source, stop, HOLD_WINDOW)}
+
+
+def compression(folder):
+    table = read_table(folder / "compression_wave", ["time", "level", "vsource", "vin", "vout"])
+    t, level, vin, vout = table["time"], table["level"], table["vin"], table["vout"]
+    start, stop = louder_run(level)
+    if stop != level.size:
+        raise MeasurementError("compression_wave steps back down before its end")
+
+    # reference, and the drop at the end of the hold and a microsecond before it
+    reference = reference_gain(t, vin, vout, start)
+    if t[-1] - t[start] < DRIFT_SPAN + HOLD_WINDOW:
+        raise MeasurementError(f"the hold lasts {(t[-1] - t[start]) * 1e6:.3f} us, "
+                               f"short of {(DRIFT_SPAN + HOLD_WINDOW) * 1e6:g} us")
+    earlier = int(np.searchsorted(t, t[-1] - DRIFT_SPAN))
+    drop = reference - window_gain(t, vin, vout, t.size, HOLD_WINDOW)
+    drop_earlier = reference - window_gain(t, vin, vout, earlier, HOLD_WINDOW)
+    return {"settled_compression_db": drop,
+            "compression_drift_db": drop - drop_earlier,
+            "compression_gain_reference_db": reference,
+            "compression_level_dbm": window_power_dbm(t, table["vsource"], t.size, HOLD_WINDOW)}
 
 
 def iip3(folder):
@@ -157,7 +278,8 @@ def sparam(folder):
 
 
 BENCHES = {"tran": tran, "ac": ac, "steps": steps, "noise": noise, "p1db": p1db,
-           "iip3": iip3, "startup": startup, "sparam": sparam}
+           "iip3": iip3, "startup": startup, "sparam": sparam, "blocker": blocker,
+           "compression": compression}
 
 
 def main(argv):
